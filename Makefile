@@ -1,0 +1,56 @@
+# TexDeadTimeTDC
+
+PYTHON ?= python3
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+RTL_NETLIST := build/rtl/tdc_ctrl.spice
+
+.PHONY: all setup rtl benches check-generated typ test size sim signoff layout model dnl clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@for tool in ngspice yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+rtl: $(RTL_NETLIST)
+
+build/rtl/tdc_ctrl.v: rtl/tdc_ctrl.sv tools/synth.tcl
+	yosys -q -c tools/synth.tcl -l build/rtl/yosys.log >/dev/null
+
+$(RTL_NETLIST): build/rtl/tdc_ctrl.v tools/netlist.py
+	$(PYTHON) tools/netlist.py $< $@
+
+benches:
+	$(PYTHON) tools/gen_benches.py
+	$(PYTHON) tools/gen_carray.py
+
+check-generated:
+	$(PYTHON) tools/gen_benches.py --check
+	$(PYTHON) tools/gen_carray.py --check
+
+# whole converter at tt, 16 delays per range
+typ: setup rtl
+	signoff sim signoff/tdc.toml fine --corner tt --samples 0
+	signoff sim signoff/tdc.toml coarse --corner tt
+
+test: setup rtl check-generated
+	$(PYTHON) -m pytest -q tests
+
+size:
+	$(PYTHON) tools/size.py
+
+# one bench at one corner: make sim BENCH=dac CORNER=slow
+sim: setup rtl
+	signoff sim signoff/tdc.toml $(BENCH) --corner $(CORNER)
+
+signoff: setup rtl
+	signoff run signoff/tdc.toml
+
+layout model dnl:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+// Asynchronous SAR sequencer of the converter. A sample (SAMPLED) or a lone-edge
+// time-out starts a conversion and drops ARM; each rising VALID of the comparator then
+// stores one decision and raises one bottom plate of the lower side, eight times in all.
+// The end phase is timed by its own delay cell (ENDIN to ENDD): bottom plates return and
+// RSTTOP clears the top plates, then the result, the range and ARM are updated on ENDD.
+// There is no clock, so every register is clocked by the event that it records.
+
+module tdc_ctrl (
+  input  logic       rst_n,
+  input  logic       range_in,
+  input  logic       sampled,
+  input  logic       timeout,
+  input  logic       up,
+  input  logic       valid,
+  input  logic       outp,
+  input  logic       dly,
+  input  logic       endd,
+  output logic       arm,
+  output logic       clkc,
+  output logic       endin,
+  output logic       rsttop,
+  output logic       range_q,
+  output logic [6:0] dp,
+  output logic [6:0] dn,
+  output logic [7:0] dout,
+  output logic       ovr,
+  output logic       rng,
+  output logic       done
+);
+
+  logic       start_toggle;
+  logic       end_toggle;
+  logic       busy;
+  logic       timed_out;
+  logic       lone_up;
+  logic [8:1] step;
+  logic [8:0] made;
+  logic [7:0] code;
+  logic       have_result;
+  logic       end_phase;
+  logic       start_event;
+  logic       timeout_clear_n;
+
+  // busy from two toggles
+  // A start flips start_toggle away from end_toggle and the end copies it back, so both
+  // registers are edge-clocked and no self-timed reset pulse is needed.
+  assign start_event = sampled | timeout;
+
+  always_ff @(posedge start_event or negedge rst_n)
+    if (!rst_n) start_toggle <= 1'b0;
+    else        start_toggle <= ~end_toggle;
+
+  always_ff @(posedge endd or negedge rst_n)
+    if (!rst_n) end_toggle <= 1'b0;
+    else        end_toggle <= start_toggle;
+
+  assign busy = start_toggle ^ end_toggle;
+  assign arm  = rst_n & ~busy;
+
+  // lone-edge time-out
+  // The time-out chain can still deliver a late edge during a normal conversion, so it
+  // only counts while the converter is idle. ENDD clears it after the forced result.
+  assign timeout_clear_n = rst_n & ~endd;
+
+  always_ff @(posedge timeout or negedge timeout_clear_n)
+    if (!timeout_clear_n) begin
+      timed_out <= 1'b0;
+      lone_up   <= 1'b0;
+    end else begin
+      timed_out <= ~busy;
+      lone_up   <= up;
+    end
+
+  // decisions
+  // step is a thermometer: step[k] is set by decision k, and made[0] stands for the start.
+  assign made = {step, 1'b1};
+
+  always_ff @(posedge valid or negedge busy)
+    if (!busy) begin
+      step      <= '0;
+      code      <= '0;
+    end else begin
+      step      <= made[7:0];
+      for (int k = 1; k <= 8; k++)
+        if (made[k-1] && !made[k])
+          code[8-k] <= outp;
+    end
+
+  // comparator clock and end phase
+  assign end_phase = step[8] | timed_out;
+  assign clkc      = busy & ~end_phase & ~dly;
+  assign endin     = end_phase | ~rst_n;
+  assign rsttop    = ~rst_n | (end_phase & ~endd);
+
+  // bottom plates
+  // Decision k raises plate 7-k of the lower side: N when P won (code bit set), else P.
+  // Both come from registers that VALID updates together, so a glitch of a few tens of
+  // ps on the wrong plate is possible at the edge. It returns long before the next
+  // comparison, which waits for the delay cell.
+  for (genvar k = 1; k <= 7; k++) begin : plate
+    assign dn[7-k] = step[k] &  code[8-k] & ~end_phase;
+    assign dp[7-k] = step[k] & ~code[8-k] & ~end_phase;
+  end
+
+  // result
+  always_ff @(posedge endd or negedge rst_n)
+    if (!rst_n) begin
+      dout        <= '0;
+      ovr         <= 1'b0;
+      rng         <= 1'b0;
+      have_result <= 1'b0;
+    end else if (busy) begin
+      dout        <= timed_out ? {8{lone_up}} : code;
+      ovr         <= timed_out | (code == 8'h00) | (code == 8'hff);
+      rng         <= range_q;
+      have_result <= 1'b1;
+    end
+
+  // Range has no reset: ENDIN is held high in reset, so ENDD loads it then as well.
+  always_ff @(posedge endd)
+    range_q <= range_in;
+
+  assign done = have_result & ~busy;
+
+endmodule

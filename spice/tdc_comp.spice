@@ -1,0 +1,60 @@
+* tdc_comp: PMOS-input StrongARM comparator with output buffers and VALID
+
+.subckt tdc_comp INP INN CLKC OUTP OUTN VALID VDD VSS
+
+* clock inverter, low during evaluation
+XMCP clkb CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* tail switch, sized to leave the input pair in control of the current
+XMT tail clkb VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* input pair, 36 um2 each for offset sigma near 1.5 mV
+* Low-Vt devices because the standard pfet is near cutoff at ss, -40 C, 1.62 V with the inputs at 0.65 V.
+XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* cross-coupled latch
+* Low-Vt PMOS to keep Vtn + |Vtp| well below 1.62 V at ss, -40 C, where the standard pair stalls the latch.
+XMLPP latn latp dp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLPN latp latn dn VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLNP latn latp VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLNN latp latn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset to VSS while CLKC is low
+XMRLP latp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRLN latn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRDP dp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRDN dn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output buffers
+* The first inverter has a weak pull-down to put its threshold well above the latch's
+* metastable level, so the losing side never flips its output while the latch resolves.
+XMBP1 outpb latp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP2 outpb latp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBN1 outnb latn VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBN2 outnb latn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBP3 OUTP outpb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBP4 OUTP outpb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN3 OUTN outnb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN4 OUTN outnb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* either output high
+XMVP1 any outpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVP2 any outnb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVN1 any outpb mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVN2 mid outnb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VALID delay
+* Long-channel inverters hold VALID back from OUTP so the controller's flip-flops get
+* setup time at the fast corner. The same delay gives the latch time to reset before VALID falls.
+XMD1P d1 any VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1N d1 any VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD2P d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2N d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD3P d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3N d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD4P VALID d3 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMD4N VALID d3 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.ends tdc_comp

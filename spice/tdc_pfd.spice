@@ -1,0 +1,92 @@
+* tdc_pfd: TSPC phase-frequency detector with SAMPLED latch, on a local filtered supply
+
+.subckt tdc_pfd START STOP ARM UP DN PH SAMPLED VDDF VDD VSS
+
+* supply filter, about 700 ohm and 30 pF (tau near 20 ns)
+* Two strips in parallel keep the drop under 10 mV at the average PFD and steering current.
+XRF1 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=23  $ 1.4 kohm strip, two give 700 ohm
+XRF2 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=23  $ second strip
+XCF1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 16 x 1.9 pF MIM, no channel resistance
+XCF2 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF3 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF4 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF5 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF6 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF7 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF8 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF9 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF10 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF11 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF12 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF13 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF14 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF15 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF16 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* input buffers, identical for START and STOP
+XB1P SA START VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um input, light load on the 50 ohm line
+XB1N SA START VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2P CKU SA VDDF VDDF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives three clock gates of the flop
+XB2N CKU SA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB3P SB STOP VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB3N SB STOP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4P CKD SB VDDF VDDF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4N CKD SB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* UP flop
+* XU arms while the clock is low and reset is off; the clock edge then discharges YU.
+XU1P XUM RST VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no fight with XU3N in reset
+XU2P XU CKU XUM VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3N XU RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU4P YU CKU VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge while the clock is low
+XU5N YU XU YUM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um stack sets the edge delay
+XU6N YUM CKU VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU7P YU RSTB VDDF VDDF sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ reset pull-up wins over the stack
+XU8P UP YU VDDF VDDF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ UP drives steering, SN and the controller
+XU8N UP YU VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DN flop, a copy of the UP flop
+XD1P XDM RST VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2P XD CKD XDM VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD3N XD RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD4P YD CKD VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD5N YD XD YDM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD6N YDM CKD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD7P YD RSTB VDDF VDDF sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD8P DN YD VDDF VDDF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD8N DN YD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* coincidence, SN = NAND(UP, DN)
+XS1P SN UP VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, sets part of t_rst
+XS2P SN DN VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3N SN UP SNM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4N SNM DN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SAMPLED latch: set by SN low, cleared by ARM low
+XL1P SAMPLED SN VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2P SAMPLED SBAR VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3N SAMPLED SN LM1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL4N LM1 SBAR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL5P SBAR SAMPLED VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL6P SBAR ARM VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL7N SBAR SAMPLED LM2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL8N LM2 ARM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* flop reset, RST = NAND(SN, SBAR, ARM)
+* ARM low resets both flops and the latch whatever started the conversion.
+XR1P RST SN VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fast rise, part of t_rst
+XR2P RST SBAR VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3P RST ARM VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4N RST SN RM1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR5N RM1 SBAR RM2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR6N RM2 ARM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR7P RSTB RST VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR8N RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the two reset pull-ups
+
+* first edge, PH = UP or DN = NAND(YU, YD)
+XP1P PH YU VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2P PH YD VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3N PH YU PM1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4N PM1 YD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends tdc_pfd

@@ -1,0 +1,1 @@
+"""TexDeadTimeTDC measurement code and model."""

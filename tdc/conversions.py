@@ -1,0 +1,223 @@
+"""Codes of the whole-converter benches, and the figures made from them.
+
+The deck writes trace.txt (ngspice wrdata with one time column and a header); this module
+reads the code at each rising DONE, assigns it to the sample period it fell in, and prints
+the bench's figures.
+"""
+import math
+import os
+
+import numpy as np
+
+from tdc import stimulus
+from tdc.mapping import MAP_CONSTANT, inverse_map
+
+# A conversion that never came has no error to report. It is counted as this many LSB,
+# so the linearity row fails and says why.
+MISSING_ERROR_LSB = 1000.0
+
+
+class TraceError(Exception):
+    pass
+
+
+def read_trace(path):
+    if not os.path.exists(path):
+        raise TraceError(f"{path}: no trace was written")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != len(header):
+                raise TraceError(f"{path}:{number}: {len(words)} columns, header has {len(header)}")
+            try:
+                rows.append([float(w) for w in words])
+            except ValueError:
+                raise TraceError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise TraceError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
+    trace = {name: data[:, i] for i, name in enumerate(names)}
+    if "time" not in trace:
+        raise TraceError(f"{path}: no time column")
+    return trace
+
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def logic_threshold(trace):
+    supply = trace.get("vddd")
+    if supply is None:
+        raise TraceError("trace has no vddd column for the logic threshold")
+    return 0.5 * float(np.median(supply))
+
+
+def read_outputs(trace, settle=2e-9):
+    """Every conversion in the trace: (DONE time, code, OVR, RNG), sampled settle after DONE."""
+    needed = ["done", "ovr", "rng"] + [f"dout{bit}" for bit in range(8)]
+    missing = [name for name in needed if name not in trace]
+    if missing:
+        raise TraceError(f"trace lacks {', '.join(missing)}")
+    time = trace["time"]
+    level = logic_threshold(trace)
+    results = []
+    for when in crossings(time, trace["done"], level):
+        sample = min(when + settle, time[-1])
+        code = sum((value_at(time, trace[f"dout{bit}"], sample) > level) << bit for bit in range(8))
+        ovr = value_at(time, trace["ovr"], sample) > level
+        rng = value_at(time, trace["rng"], sample) > level
+        results.append((float(when), int(code), bool(ovr), bool(rng)))
+    return results
+
+
+def by_period(results, bench):
+    periods = [[] for _ in bench.cases]
+    for result in results:
+        index = math.floor((result[0] - stimulus.FIRST) / stimulus.PERIOD)
+        if 0 <= index < len(periods):
+            periods[index].append(result)
+    return periods
+
+
+def bad_codes(periods, delays):
+    """Conversions with no DONE (or more than one), a code not above the previous
+    delay's, or a code on the wrong side of mid-scale."""
+    bad = 0
+    previous = None
+    for results, delay in zip(periods, delays):
+        if len(results) != 1:
+            bad += 1
+            previous = None
+            continue
+        code = results[0][1]
+        wrong_side = (delay > 0 and code < 128) or (delay < 0 and code > 127)
+        not_above = previous is not None and code <= previous
+        if wrong_side or not_above:
+            bad += 1
+        previous = code
+    return bad
+
+
+def endpoint_errors(codes, delays, constant, lsb):
+    """Error of each delay in LSB after the inverse map and a gain and offset fit
+    through the first and last points."""
+    estimate = np.array([inverse_map(code, constant) for code in codes])
+    delays = np.asarray(delays, dtype=float)
+    if len(estimate) < 2 or estimate[-1] == estimate[0]:
+        raise ValueError("endpoint fit needs two distinct end codes")
+    gain = (delays[-1] - delays[0]) / (estimate[-1] - estimate[0])
+    offset = delays[0] - gain * estimate[0]
+    return (gain * estimate + offset - delays) / lsb
+
+
+def worst_error(periods, delays, range_name):
+    if any(len(results) != 1 for results in periods):
+        return MISSING_ERROR_LSB
+    codes = [results[0][1] for results in periods]
+    try:
+        errors = endpoint_errors(codes, delays, MAP_CONSTANT[range_name], stimulus.LSB[range_name])
+    except ValueError:
+        return MISSING_ERROR_LSB
+    return float(np.max(np.abs(errors)))
+
+
+def spread(periods):
+    if any(len(results) != 1 for results in periods):
+        return None
+    codes = [results[0][1] for results in periods]
+    return max(codes) - min(codes)
+
+
+def conversion_times(trace, bench):
+    """Later input edge to ARM rising again, for each sample."""
+    time = trace["time"]
+    level = logic_threshold(trace)
+    arm_rises = crossings(time, trace["xtdc.arm"], level)
+    times = []
+    for index, case in enumerate(bench.cases):
+        later = bench.period_start(index) + max(case.start + case.stop) + stimulus.EDGE / 2
+        after = arm_rises[arm_rises > later]
+        if len(after) == 0 or after[0] > bench.period_start(index + 1):
+            times.append(None)
+        else:
+            times.append(float(after[0] - later))
+    return times
+
+
+def edge_failures(periods, bench):
+    """Cases of the edges bench whose outcome is not the expected one."""
+    failures = []
+    references = {}
+    for index, (results, case) in enumerate(zip(periods, bench.cases)):
+        kind = case.expect[0]
+        valid = [r for r in results if not r[2]]
+        if kind == "reference":
+            side = case.expect[1]
+            ok = len(results) == 1 and not results[0][2] and (results[0][1] >= 128) == (side > 0)
+            if ok:
+                references[index] = results[0][1]
+        elif kind == "near":
+            reference = references.get(case.expect[1])
+            ok = (len(results) == 1 and not results[0][2] and reference is not None
+                  and abs(results[0][1] - reference) <= 1)
+        elif kind == "forced":
+            ok = [r[1] for r in results] == case.expect[1] and all(r[2] for r in results)
+        elif kind == "none":
+            ok = not valid
+        else:
+            raise ValueError(f"unknown expectation {kind}")
+        if not ok:
+            failures.append((index, kind, [(r[1], r[2]) for r in results]))
+    return failures
+
+
+def main(bench_name, run_dir):
+    bench = stimulus.BENCHES[bench_name]
+    try:
+        trace = read_trace(os.path.join(run_dir, "trace.txt"))
+        results = read_outputs(trace)
+    except TraceError as error:
+        raise SystemExit(f"{bench_name}: {error}")
+    periods = by_period(results, bench)
+    delays = [case.delay for case in bench.cases]
+    for index, items in enumerate(periods):
+        shown = ", ".join(f"{code}{' OVR' if ovr else ''}" for _, code, ovr, _ in items) or "none"
+        delay = f"{delays[index] * 1e12:+.1f} ps" if delays[index] is not None else "lone"
+        print(f"sample {index:2d}: delay {delay}, code {shown}")
+
+    if bench.ramp:
+        print(f"bad_codes = {bad_codes(periods, delays)}")
+        print(f"error_lsb = {worst_error(periods, delays, bench.range_name):.3f}")
+    elif bench_name == "ripple":
+        value = spread(periods)
+        if value is None:
+            print("note: a conversion is missing, so the spread counts as 256 LSB")
+            value = 256
+        print(f"spread_lsb = {value}")
+    elif bench_name == "speed":
+        times = conversion_times(trace, bench)
+        if any(t is None for t in times):
+            raise SystemExit("speed: a conversion did not re-arm within its period")
+        print(f"conv_ns = {max(times) * 1e9:.2f}")
+    elif bench_name == "edges":
+        failures = edge_failures(periods, bench)
+        for index, kind, seen in failures:
+            print(f"note: edges case {index} ({kind}) gave {seen}")
+        print(f"bad_codes = {len(failures)}")

@@ -1,0 +1,93 @@
+"""Input timing of the whole-converter benches, shared by the deck generator and the post-processing."""
+from dataclasses import dataclass, field
+
+PERIOD = 100e-9
+FIRST = 50e-9
+EDGE = 50e-12
+WIDTH = 50e-9
+RESET_END = 20e-9
+
+FULL_SCALE = {"fine": 1e-9, "coarse": 4e-9}
+LSB = {"fine": 2e-9 / 256, "coarse": 8e-9 / 256}
+
+# ripple on VDD: 50 mV pp, 23 MHz square with 1 ns edges
+RIPPLE_PP = 50e-3
+RIPPLE_FREQUENCY = 23e6
+RIPPLE_EDGE = 1e-9
+
+
+@dataclass
+class Case:
+    """One sample period: edge times are counted from the period's start."""
+    start: list
+    stop: list
+    expect: tuple
+    reset: tuple = ()
+    stop_width: float = WIDTH
+
+    @property
+    def delay(self):
+        if len(self.start) == 1 and len(self.stop) >= 1:
+            return self.stop[0] - self.start[0]
+        return None
+
+
+@dataclass
+class Bench:
+    name: str
+    range_name: str
+    cases: list
+    ripple: bool = False
+    ramp: bool = False
+    notes: list = field(default_factory=list)
+
+    @property
+    def stop_time(self):
+        return FIRST + PERIOD * len(self.cases) + 10e-9
+
+    def period_start(self, index):
+        return FIRST + PERIOD * index
+
+
+# Edges are placed 2 ns into each period so that negative delays stay inside it.
+OFFSET = 2e-9
+
+
+def sample(delay, expect=("monotonic",)):
+    if delay >= 0:
+        return Case([OFFSET], [OFFSET + delay], expect)
+    return Case([OFFSET - delay], [OFFSET], expect)
+
+
+def ramp(range_name):
+    full_scale = FULL_SCALE[range_name]
+    return [(-0.95 + 1.9 * k / 15) * full_scale for k in range(16)]
+
+
+def ringing_stop(delay):
+    """STOP with three rising edges within 2 ns, as a ringing switch node gives."""
+    first = OFFSET + delay
+    return Case([OFFSET], [first, first + 0.7e-9, first + 1.4e-9], ("near", 0), stop_width=0.35e-9)
+
+
+def edges_cases():
+    return [
+        sample(0.5e-9, ("reference", +1)),
+        sample(-0.5e-9, ("reference", -1)),
+        ringing_stop(0.5e-9),
+        Case([OFFSET], [], ("forced", [255])),
+        Case([], [OFFSET], ("forced", [0])),
+        Case([OFFSET], [OFFSET + 30e-9], ("forced", [255, 0])),
+        Case([OFFSET + 30e-9], [OFFSET], ("forced", [0, 255])),
+        Case([OFFSET], [OFFSET + 0.5e-9], ("none",), reset=(15e-9, 25e-9)),
+        sample(-0.5e-9, ("near", 1)),
+    ]
+
+
+BENCHES = {
+    "fine": Bench("fine", "fine", [sample(d) for d in ramp("fine")], ramp=True),
+    "coarse": Bench("coarse", "coarse", [sample(d) for d in ramp("coarse")], ramp=True),
+    "ripple": Bench("ripple", "fine", [sample(0.5e-9, ("fixed",)) for _ in range(16)], ripple=True),
+    "speed": Bench("speed", "fine", [sample(d, ("timed",)) for d in (2e-12, -2e-12, 0.9e-9)]),
+    "edges": Bench("edges", "fine", edges_cases()),
+}

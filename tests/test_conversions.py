@@ -1,0 +1,163 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from tdc import conversions, stimulus
+from tdc.mapping import inverse_map
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def ideal_code(delay, tau, constant):
+    """Code of an ideal converter: floor of the charged difference in LSB, offset binary."""
+    level = constant * (1 - math.exp(-abs(delay) / tau))
+    return 128 + math.floor(level) if delay > 0 else 127 - math.floor(level)
+
+
+def test_inverse_map_known_values():
+    assert inverse_map(128, 270.0) == pytest.approx(-math.log(1 - 0.5 / 270.0))
+    assert inverse_map(127, 270.0) == pytest.approx(math.log(1 - 0.5 / 270.0))
+    assert inverse_map(255, 270.0) == pytest.approx(-math.log(1 - 127.5 / 270.0))
+
+
+@pytest.mark.parametrize("code", [-1, 256, 12.5])
+def test_inverse_map_rejects_bad_codes(code):
+    with pytest.raises(ValueError):
+        inverse_map(code, 270.0)
+
+
+def test_endpoint_fit_of_ideal_codes_is_within_quantization():
+    tau, constant = 2.5e-9, 267.0
+    delays = stimulus.ramp("fine")
+    codes = [ideal_code(d, tau, constant) for d in delays]
+    errors = conversions.endpoint_errors(codes, delays, constant, stimulus.LSB["fine"])
+    assert np.max(np.abs(errors)) < 1.5
+    # Without the map the bend of the curve stays in: a linear fit is far worse.
+    linear = conversions.endpoint_errors(codes, delays, 1e9, stimulus.LSB["fine"])
+    assert np.max(np.abs(linear)) > 2 * np.max(np.abs(errors))
+
+
+def test_endpoint_fit_catches_gain_and_sign_slips():
+    delays = np.linspace(-0.95e-9, 0.95e-9, 16)
+    lsb = stimulus.LSB["fine"]
+    codes = [int(round(127.5 + d / lsb * 0.4)) for d in delays]
+    base = np.max(np.abs(conversions.endpoint_errors(codes, delays, 1e9, lsb)))
+    assert base < 1.5
+    # one code read at twice its distance from mid-scale
+    doubled = list(codes)
+    doubled[10] = int(round(127.5 + 2 * (codes[10] - 127.5)))
+    assert np.max(np.abs(conversions.endpoint_errors(doubled, delays, 1e9, lsb))) > 10
+    # one code on the wrong side
+    flipped = list(codes)
+    flipped[12] = 255 - codes[12]
+    assert np.max(np.abs(conversions.endpoint_errors(flipped, delays, 1e9, lsb))) > 10
+
+
+def periods_of(codes):
+    return [[(0.0, code, False, False)] if code is not None else [] for code in codes]
+
+
+def test_bad_codes_counts_each_kind_once():
+    delays = [-2, -1, 1, 2, 3]
+    assert conversions.bad_codes(periods_of([100, 110, 140, 150, 160]), delays) == 0
+    assert conversions.bad_codes(periods_of([100, 110, 140, None, 160]), delays) == 1
+    assert conversions.bad_codes(periods_of([100, 130, 140, 150, 160]), delays) == 1
+    assert conversions.bad_codes(periods_of([100, 110, 150, 140, 160]), delays) == 1
+    assert conversions.bad_codes(periods_of([110, 100, 140, 150, 160]), delays) == 1
+    doubled = periods_of([100, 110, 140, 150, 160])
+    doubled[2].append((1.0, 141, False, False))
+    assert conversions.bad_codes(doubled, delays) == 1
+
+
+def test_worst_error_counts_a_missing_conversion():
+    delays = stimulus.ramp("fine")
+    codes = [ideal_code(d, 2.5e-9, 267.0) for d in delays]
+    codes[7] = None
+    assert conversions.worst_error(periods_of(codes), delays, "fine") == conversions.MISSING_ERROR_LSB
+
+
+def test_worst_error_picks_the_largest_in_either_order():
+    delays = stimulus.ramp("fine")
+    codes = [ideal_code(d, 2.5e-9, 267.0) for d in delays]
+    base = conversions.worst_error(periods_of(codes), delays, "fine")
+    low, high = list(codes), list(codes)
+    low[4] -= 3
+    low[11] += 1
+    high[4] -= 1
+    high[11] += 3
+    assert conversions.worst_error(periods_of(low), delays, "fine") > base + 1.5
+    assert conversions.worst_error(periods_of(high), delays, "fine") > base + 1.5
+
+
+def test_spread_in_either_order_and_missing():
+    assert conversions.spread(periods_of([140, 141, 139, 140])) == 2
+    assert conversions.spread(periods_of([139, 140, 141, 140])) == 2
+    assert conversions.spread(periods_of([140, None, 141])) is None
+
+
+def write_trace(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(n if n == "time" else f"v({n})" for n in names) + "\n")
+        for row in zip(*(columns[n] for n in names)):
+            handle.write(" ".join(f"{x:.6e}" for x in row) + "\n")
+
+
+def synthetic_trace(path, events, stop=400e-9, step=50e-12, vdd=1.8):
+    """Outputs change at each (time, code, ovr) and DONE pulses 0.5 ns later."""
+    time = np.arange(0, stop, step)
+    columns = {"time": time}
+    done = np.zeros_like(time)
+    bits = {f"dout{b}": np.zeros_like(time) for b in range(8)}
+    ovr = np.zeros_like(time)
+    for when, code, flag in events:
+        after = time >= when
+        for b in range(8):
+            bits[f"dout{b}"][after] = vdd * ((code >> b) & 1)
+        ovr[after] = vdd * flag
+        done[(time >= when + 0.5e-9) & (time < when + 20e-9)] = vdd
+    columns.update({"done": done, **bits, "ovr": ovr, "rng": np.zeros_like(time),
+                    "vddd": np.full_like(time, vdd)})
+    columns.pop("time")
+    write_trace(path, {"time": time, **columns})
+
+
+def test_read_outputs_on_a_known_trace(tmp_path):
+    path = tmp_path / "trace.txt"
+    synthetic_trace(path, [(90e-9, 0b10110001, False), (190e-9, 0x00, True), (290e-9, 0x7E, False)])
+    results = conversions.read_outputs(conversions.read_trace(str(path)))
+    assert [(code, ovr) for _, code, ovr, _ in results] == [(0b10110001, False), (0, True), (0x7E, False)]
+    assert results[0][0] == pytest.approx(90.5e-9, abs=60e-12)
+    periods = conversions.by_period(results, stimulus.BENCHES["fine"])
+    assert [len(p) for p in periods[:4]] == [1, 1, 1, 0]
+
+
+def test_missing_and_garbled_traces_fail(tmp_path):
+    with pytest.raises(conversions.TraceError):
+        conversions.read_trace(str(tmp_path / "absent.txt"))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(done)\n0 0\n1e-9 x\n")
+    with pytest.raises(conversions.TraceError):
+        conversions.read_trace(str(garbled))
+    short = tmp_path / "short.txt"
+    short.write_text("time v(done)\n0 0 1\n")
+    with pytest.raises(conversions.TraceError):
+        conversions.read_trace(str(short))
+    with pytest.raises(SystemExit):
+        conversions.main("fine", str(tmp_path))
+
+
+def test_edges_expectations():
+    bench = stimulus.BENCHES["edges"]
+    good = [[(0, 170, False, False)], [(0, 85, False, False)], [(0, 171, False, False)],
+            [(0, 255, True, False)], [(0, 0, True, False)],
+            [(0, 255, True, False), (1, 0, True, False)], [(0, 0, True, False), (1, 255, True, False)],
+            [], [(0, 84, False, False)]]
+    assert conversions.edge_failures(good, bench) == []
+    bad = [list(p) for p in good]
+    bad[2] = [(0, 175, False, False)]
+    bad[5] = [(0, 255, True, False), (1, 12, False, False)]
+    bad[7] = [(0, 170, False, False)]
+    assert [f[0] for f in conversions.edge_failures(bad, bench)] == [2, 5, 7]
