@@ -35,6 +35,21 @@ vprobn inn topn dc 0
 
 XDUT inp inn clkc outp outn valid vddcomp 0 tdc_comp
 
+* integration-phase hold for the .noise bias point
+* These resistors are 1 TOhm in the transient and 1 mOhm in the noise analysis, where they hold
+* the pair drains at their integration level and the latch nodes at reset. They are noiseless,
+* so only the comparator's devices and the array resistors are counted.
+vdrainp drainp 0 dc 0
+vdrainn drainn 0 dc 0
+rholddp xdut.dp drainp 1e12 noisy=0
+rholddn xdut.dn drainn 1e12 noisy=0
+rholdlp xdut.latp 0 1e12 noisy=0
+rholdln xdut.latn 0 1e12 noisy=0
+
+* pair drain currents at 1 V/mA
+hsensep sensep 0 vdrainp 1k
+hsensen sensen 0 vdrainn 1k
+
 * flip-flop D inputs, controller clock net and wiring
 XLOADP outp 0 sky130_fd_pr__cap_mim_m3_1 W=2.59 L=2.59
 XLOADN outn 0 sky130_fd_pr__cap_mim_m3_1 W=1.43 L=1.43
@@ -43,7 +58,7 @@ XLOADV valid 0 sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 .control
 set num_threads=1
 option sparse
-save v(vdd) v(clkc) v(outp) v(outn) v(valid) v(xdut.dp) v(xdut.dn) v(xdut.latp) v(xdut.latn) i(vcomp)
+save v(vdd) v(clkc) v(xdut.clkb) v(outp) v(outn) v(valid) v(xdut.dp) v(xdut.dn) v(xdut.latp) v(xdut.latn) i(vcomp)
 tran 10p 1040n 0 50p
 let vmid = v(vdd)[0]/2
 set vmid = "$&vmid"
@@ -97,17 +112,20 @@ setplot tran1
 let vmid = $vmid
 
 * decision time at +1 mV and -1 mV, slower one
+* With an offset beyond 1 mV both decisions go the same way, so the winner is found from the
+* sum of the two outputs (the loser stays low).
+let outputs = v(outp) + v(outn)
 meas tran clock_a when v(clkc)=vmid rise=203
 meas tran valid_a when v(valid)=vmid rise=203
-meas tran outp_a when v(outp)=vmid td=1019n rise=1
+meas tran output_a when outputs=vmid td=1019n rise=1
 meas tran clock_b when v(clkc)=vmid rise=206
 meas tran valid_b when v(valid)=vmid rise=206
-meas tran outn_b when v(outn)=vmid td=1034n rise=1
+meas tran output_b when outputs=vmid td=1034n rise=1
 let decision_a = (valid_a - clock_a)*1e9
 let decision_b = (valid_b - clock_b)*1e9
 let decision_result = max(decision_a, decision_b)
 echo "decision_ns = $&decision_result"
-let margin_result = min(valid_a - outp_a, valid_b - outn_b)*1e12
+let margin_result = min(valid_a - output_a, valid_b - output_b)*1e12
 echo "valid_after_output_ps = $&margin_result"
 
 * reset residue when VALID falls
@@ -123,34 +141,76 @@ meas tran charge integ i(vcomp) from=1019n to=1039n
 let power_result = -charge*v(vdd)[0]/4*90e6*1e6
 echo "power_uw = $&power_result"
 
-* integration window: CLKC rising to the first latch node at 0.3 V
-meas tran latch_rise when v(xdut.latp)=0.3 td=1019n rise=1
-let window = latch_rise - clock_a
+* integration window: tail switch on to the first latch node at 0.3 V
+meas tran tail_on when v(xdut.clkb)=vmid td=1019n fall=1
+meas tran latch_rise_p when v(xdut.latp)=0.3 td=1019n rise=1
+meas tran latch_rise_n when v(xdut.latn)=0.3 td=1019n rise=1
+let latch_rise = min(latch_rise_p, latch_rise_n)
+meas tran drain_mean_p avg v(xdut.dp) from=$&tail_on to=$&latch_rise
+meas tran drain_mean_n avg v(xdut.dn) from=$&tail_on to=$&latch_rise
+let drain_level = (drain_mean_p + drain_mean_n)/2
+let window = latch_rise - tail_on
 let bandwidth = 1/(2*window)
 let window_ps = window*1e12
 set bandwidth = "$&bandwidth"
 set window_ps = "$&window_ps"
+set drain_level = "$&drain_level"
 
-* noise bias: CLKC high, inputs at the measured offset, latch at its balanced point
+* noise bias: tail on, inputs at the measured offset, drains at their mean level, latch at reset
 save all
 let supply = v(vdd)[0]
 alter vclockhold dc = $&supply
 let probe = ($offset_result + 10)*1e-3
 alter vprobe dc = $&probe
+alter vdrainp dc = $drain_level
+alter vdrainn dc = $drain_level
+alter rholddp = 1e-3
+alter rholddn = 1e-3
+alter rholdlp = 1e-3
+alter rholdln = 1e-3
 op
-let imbalance = abs(v(xdut.latp) - v(xdut.latn))
-echo "balanced point: latch at $&v(xdut.latp) V and $&v(xdut.latn) V, CLKC at $&v(clkc) V"
-if imbalance > 0.02
-  echo "latch not balanced at the noise bias point"
-  meas tran not_balanced when v(outp)=10
-  let noise_result = not_balanced*1
+let pair_current = (i(vdrainp) + i(vdrainn))/2
+let latch_current = max(abs(v(xdut.latp)), abs(v(xdut.latn)))/1e-3
+let headroom = min(v(inp) - v(xdut.dp), v(inn) - v(xdut.dn))
+echo "noise bias: pair at $&pair_current A a side, drains at $drain_level V, tail at $&v(xdut.tail) V"
+
+* A drain below its gate keeps the PMOS pair saturated for any threshold.
+let noise_valid = 1
+if headroom < 0
+  echo "input pair not saturated at the noise bias point"
+  let noise_valid = 0
 end
+if latch_current > 0.01*pair_current
+  echo "latch conducts at the noise bias point"
+  let noise_valid = 0
+end
+set noise_valid = "$&noise_valid"
 
 * An integrator with window T has a noise bandwidth of 1/(2T).
-noise v(xdut.latp, xdut.latn) vprobe dec 20 10k $bandwidth
+* The last argument keeps each device's share, which the resistor check reads.
+noise v(sensep, sensen) vprobe dec 20 10k $bandwidth 1
 let noise_result = inoise_total*1e6
-echo ".noise estimate of input-referred noise over 10 kHz to 1/(2 t_int), not a transient noise result"
-echo "noise_estimate_uv_rms = $&noise_result"
-echo "integration_ps = $window_ps"
+let pair_share = sqrt(inoise_total.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt^2 + inoise_total.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt^2)*1e6
+let array_share = 0
+let array_share = sqrt(inoise_total_r.xrp.x0.rbody^2 + inoise_total_r.xrn.x0.rbody^2)*1e6
+echo "input pair $&pair_share uV rms, array resistors $&array_share uV rms"
+let noise_valid = $noise_valid
+
+* Each array side should add close to kT/C of its 2.7 pF (about 39 uV), so a silent poly model shows here.
+if array_share < 20
+  echo "array resistors are silent in .noise"
+  let noise_valid = 0
+end
+
+* A failed check prints no figure and voids the run through the failed measure.
+if noise_valid
+  echo "The noise figure is a .noise estimate of the integration phase, because ngspice devices are silent in transient."
+  echo "noise_estimate_uv_rms = $&noise_result"
+  echo "integration_ps = $window_ps"
+else
+  setplot tran1
+  meas tran noise_invalid when v(outp)=10
+  let noise_result = noise_invalid*1
+end
 .endc
 .end

@@ -9,17 +9,21 @@ XMCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd
 * tail switch, sized to leave the input pair in control of the current
 XMT tail clkb VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* input pair, 36 um2 each for offset sigma near 1.5 mV
+* input pair, 33 um2 each
+* The lvt pair alone gives 2.7 mV offset sigma here. Its channel charge sets most of the power,
+* so area was moved from the pair to the latch PMOS to keep the power where it was.
 * Low-Vt devices because the standard pfet is near cutoff at ss, -40 C, 1.62 V with the inputs at 0.65 V.
-XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * cross-coupled latch
+* The latch PMOS threshold reaches the input at about 0.25, and at 4 um it gave more offset
+* than the pair, so it is 10 um wide. The NMOS share is under 0.5 mV at 1 um.
 * Low-Vt PMOS to keep Vtn + |Vtp| well below 1.62 V at ss, -40 C, where the standard pair stalls the latch.
-XMLPP latn latp dp VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLPN latp latn dn VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLNP latn latp VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLNN latp latn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLPP latn latp dp VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLPN latp latn dn VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLNP latn latp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLNN latp latn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset to VSS while CLKC is low
 XMRLP latp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

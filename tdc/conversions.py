@@ -10,7 +10,7 @@ import os
 import numpy as np
 
 from tdc import stimulus
-from tdc.mapping import MAP_CONSTANT, inverse_map
+from tdc.mapping import MAP_CONSTANT, ideal_code, inverse_map
 
 # A conversion that never came has no error to report. It is counted as this many LSB,
 # so the linearity row fails and says why.
@@ -199,8 +199,11 @@ def main(bench_name, run_dir):
     delays = [case.delay for case in bench.cases]
     for index, items in enumerate(periods):
         shown = ", ".join(f"{code}{' OVR' if ovr else ''}" for _, code, ovr, _ in items) or "none"
-        delay = f"{delays[index] * 1e12:+.1f} ps" if delays[index] is not None else "lone"
-        print(f"sample {index:2d}: delay {delay}, code {shown}")
+        if delays[index] is None:
+            print(f"sample {index:2d}: lone edge, code {shown}")
+            continue
+        ideal = ideal_code(delays[index], bench.range_name)
+        print(f"sample {index:2d}: delay {delays[index] * 1e12:+.1f} ps, code {shown}, ideal {ideal}")
 
     if bench.ramp:
         print(f"bad_codes = {bad_codes(periods, delays)}")

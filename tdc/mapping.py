@@ -10,6 +10,10 @@ import math
 # M = (C_T/C_u) exp(-t_rst/tau). See doc/map_constant.rst for the block runs behind them.
 MAP_CONSTANT = {"fine": 267.0, "coarse": 289.0}
 
+# Time constant of each range at tt, for the ideal codes that the benches print beside
+# the measured ones. It only scales, so the linearity figures do not use it.
+TAU_TYPICAL = {"fine": 2.51e-9, "coarse": 10.0e-9}
+
 
 def inverse_map(code, constant):
     """dt/tau for an 8-bit offset-binary code."""
@@ -19,3 +23,12 @@ def inverse_map(code, constant):
     if abs(centred) >= constant:
         raise ValueError(f"code {code} lies beyond the map constant {constant}")
     return -math.copysign(1.0, centred) * math.log(1.0 - abs(centred) / constant)
+
+
+def ideal_code(delay, range_name):
+    """Code of an ideal converter with the range's map constant and typical tau."""
+    constant = MAP_CONSTANT[range_name]
+    level = constant * (1.0 - math.exp(-abs(delay) / TAU_TYPICAL[range_name]))
+    code = 128 + math.floor(level) if delay >= 0 else 127 - math.floor(level)
+    return min(max(code, 0), 255)
+

@@ -161,3 +161,13 @@ def test_edges_expectations():
     bad[5] = [(0, 255, True, False), (1, 12, False, False)]
     bad[7] = [(0, 170, False, False)]
     assert [f[0] for f in conversions.edge_failures(bad, bench)] == [2, 5, 7]
+
+
+def test_ideal_code_is_odd_symmetric_and_monotonic():
+    from tdc.mapping import ideal_code
+    delays = stimulus.ramp("fine")
+    codes = [ideal_code(d, "fine") for d in delays]
+    assert codes == sorted(codes) and len(set(codes)) == len(codes)
+    assert all(a + b == 255 for a, b in zip(codes, reversed(codes)))
+    assert ideal_code(1e-12, "fine") == 128 and ideal_code(-1e-12, "fine") == 127
+

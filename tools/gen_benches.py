@@ -117,6 +117,9 @@ def deck(bench):
     for net in ["DOUT7", "DOUT6", "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "OVR", "RNG", "DONE"]:
         out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} sky130_fd_sc_hd__inv_1")
     out += ["",
+            "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
+            ".options klu",
+            "",
             ".control",
             "set num_threads=1",
             f"tran 50p {ns(stop)} 0 1n",
