@@ -18,6 +18,7 @@ setup:
 rtl: $(RTL_NETLIST)
 
 build/rtl/tdc_ctrl.v: rtl/tdc_ctrl.sv tools/synth.tcl
+	mkdir -p build/rtl
 	yosys -q -c tools/synth.tcl -l build/rtl/yosys.log >/dev/null
 
 $(RTL_NETLIST): build/rtl/tdc_ctrl.v tools/netlist.py
