@@ -116,9 +116,20 @@ module tdc_ctrl (
       have_result <= 1'b1;
     end
 
-  // Range has no reset: ENDIN is held high in reset, so ENDD loads it then as well.
-  always_ff @(posedge endd)
-    range_q <= range_in;
+  // range register
+  // RST_N low loads RANGE asynchronously. ENDD is already high when the supply comes up
+  // in reset, so it gives no edge there, and a clocked load alone would leave the first
+  // sample on a random range.
+  logic load_one_n;
+  logic load_zero_n;
+
+  assign load_one_n  = rst_n | ~range_in;
+  assign load_zero_n = rst_n |  range_in;
+
+  always_ff @(posedge endd or negedge load_zero_n or negedge load_one_n)
+    if (!load_zero_n)     range_q <= 1'b0;
+    else if (!load_one_n) range_q <= 1'b1;
+    else                  range_q <= range_in;
 
   assign done = have_result & ~busy;
 

@@ -2,11 +2,13 @@
 yosys -import
 
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/rtl"}]
+set out build/rtl
 file mkdir $out
 
 read_liberty -lib $lib
-read_slang rtl/tdc_ctrl.sv
+# The native frontend, because read_slang refuses a register with two asynchronous loads
+# (the range register's set and reset).
+read_verilog -sv rtl/tdc_ctrl.sv
 synth -top tdc_ctrl -flatten
 
 # Low-power isolation cells carry an extra supply pin, so keep them out of the mapping.
