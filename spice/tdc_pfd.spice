@@ -36,10 +36,14 @@ XB4N CKD SB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 * UP flop
 * XU arms while the clock is low and reset is off; the clock edge then discharges YU.
 * Only the reset pulls YU up again, so UP holds when the clock falls before the reset.
-* A ringing STOP shorter than t_rst would otherwise cut DN short.
+* A ringing STOP shorter than t_rst would otherwise cut DN short. Both dynamic nodes have
+* weak keepers, because at 125 C leakage turns a floating node into a false edge within
+* the 50 ns that the clock can stay high after a reset.
 XU1P XUM RST VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ no fight with XU3N in reset
 XU2P XU CKU XUM VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XU3N XU RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU9N XU YU XUK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper, only with the clock high after a reset
+XU10N XUK CKU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XU4P YU UP VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak keeper, the stack overrides it
 XU5N YU XU YUM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um stack sets the edge delay
 XU6N YUM CKU VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,6 +55,8 @@ XU8N UP YU VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XD1P XDM RST VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2P XD CKD XDM VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD3N XD RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD9N XD YD XDK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD10N XDK CKD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD4P YD DN VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD5N YD XD YDM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD6N YDM CKD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
