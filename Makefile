@@ -34,8 +34,8 @@ check-generated:
 
 # whole converter at tt, 16 delays per range
 typ: setup rtl
-	signoff sim signoff/tdc.toml fine --corner tt --samples 0
-	signoff sim signoff/tdc.toml coarse --corner tt
+	signoff sim signoff/tdc.toml fine coarse --corner tt --samples 0 --out build/typ
+	cat build/typ/spec/fine/tt/post.log build/typ/spec/coarse/tt/post.log
 
 test: setup rtl check-generated
 	$(PYTHON) -m pytest -q tests

@@ -132,3 +132,26 @@ Findings of the second review
      - ``tdc_pfd`` exports its filtered supply (VDDF) and the steering in ``tdc_rcsw``
        runs on it. The ripple bench puts its first ripple edge on the first START.
      - ``ripple`` at slow and fast
+
+Status of the covers
+--------------------
+
+From the clean-clone sign-off run of commit 0c2db82 (schematic):
+
+- D4, D6, D7, R1, R2 and R3: the edges bench gives no faulty case at tt, slow and fast.
+  On the way there the bench found two faults in the first PFD flops (a short STOP pulse cut
+  DN, and leakage at 125 C made false edges), both fixed and described in the failure notes.
+- D1 and D3: the coarse range at fast uses codes 10 to 245 for +-3.8 ns and meets its
+  linearity row (0.813 LSB), and the fine range at fast meets its row (0.963 LSB).
+- D2 and D11: the fine and coarse rows miss at slow (5.711 and 5.746 LSB). At ss and -40 C
+  the time constant is 1.7 times typical rather than the plan's 1.34, so +-0.95 ns uses only
+  +-51 codes. The fine row also misses at tt (2.094 LSB), where one code at an end point moves
+  the endpoint fit by more than 1 LSB. These rows stand on the pending list.
+- D8 and R5: the ripple row is met at fast (spread 0) and missed at slow (spread 3).
+- D9 and D10: the comparator offset sigma is 3.0 mV, twice the 1.5 mV the budget needs, and
+  linearity_mismatch is missed (three of five seeds). The input pair uses low-threshold
+  devices to work at ss and -40 C, and their mismatch coefficient is almost twice that of the
+  standard ones, so area alone cannot reach 1.5 mV at the planned power.
+- D5: RANGE is registered on ENDD and loaded asynchronously while RST_N is low. The logic
+  bench with random RANGE changes is not built yet.
+- R4: not built, it waits for the model.

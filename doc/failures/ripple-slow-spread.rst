@@ -1,11 +1,12 @@
-Ripple spread of two codes at the slow corner
-=============================================
+Ripple spread at the slow corner
+================================
 
 With 50 mV pp of 23 MHz square ripple on VDD through the bench package, 16 conversions of a
-fixed 0.5 ns input read 155 to 157 at the slow corner, a spread of 2 LSB against the limit of
-1 (schematic, sign-off run of the ripple bench at slow). At fast the spread is 1 LSB. At
-slow one code spans about 2.3 LSB of time, so the spread corresponds to about 2 ps of
-ripple-dependent timing, or a code boundary lying near the fixed input.
+fixed 0.5 ns input read 154 to 157 at the slow corner, a spread of 3 LSB against the limit
+of 1. At fast the spread is 0 (schematic, clean-clone sign-off run). An earlier run, before
+the PFD keepers, gave 2 at slow and 1 to 2 at fast. At slow one code spans about 2.3 LSB of
+time, so the spread corresponds to a few ps of ripple-dependent timing, or to a code
+boundary that lies close to the fixed input.
 
 Not fixed yet. The cause has not been separated between the edge path (input buffers and
 steering on the filtered supply), the delay of the switch turn-on, and the comparator's

@@ -33,10 +33,39 @@ the PDK's standard cells, but nothing is drawn yet and the model is not written.
 
 Figures of the whole converter are from the schematic (transistors, estimated wire loads),
 with the controller simulated as its synthesised sky130_fd_sc_hd cells. Nothing here is from
-an extracted layout or from the model, because neither exists yet. The runs are named in the
-last column.
+an extracted layout or from the model, because neither exists yet.
 
-RESULTS_TABLE
+All figures come from one sign-off run, `.ci/run` on a clean clone of commit 0c2db82
+(`signoff run -j 8 signoff/tdc.toml`, 38 minutes on 8 cores), and all are schematic figures.
+Its verdict is SIGNOFF OPEN: everything that failed is on the pending list, so nothing is
+signed off yet.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| function_typ, fine.bad_codes | 0 | 0 | | | met |
+| function, fine.bad_codes | 0 | 0 | 0 | 0 | met |
+| linearity_fine, fine.error_lsb | 1.5 LSB | 2.094 | 5.711 | 0.963 | open, quantization (D2) |
+| linearity_coarse, coarse.error_lsb | 1.5 LSB | 1.246 | 5.746 | 0.813 | open at slow (D2) |
+| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 1.352 to 22.655 | | | open (offset, one wrong decision) |
+| conversion_time, speed.conv_ns | 100 ns | 47.04 | 67.06 | 42.89 | met, on the schematic array |
+| ripple, ripple.spread_lsb | 1 LSB | | 3 | 0 | open at slow |
+| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.152 worst | | | met, on the schematic array |
+| power, fine.power_uw | 300 uW | 240.0 | | | met |
+| startup, startup.delay_ns | 10 ns | 2.61 | 3.241 | 2.679 | met |
+| edges (own row), edges.bad_codes | 0 | 0 | 0 | 0 | met |
+| comparator_offset (stretch), sigma of 30 seeds | 3 mV | 3.013 | | | missed |
+| model_sndr, model_agreement, model_dnl | | | | | not built |
+| logic_bench, logic_routing, logic_setup, logic_hold | | | | | not built |
+
+The comparator bench also prints a .noise estimate of the integration phase: 232 uV rms
+input-referred at tt (seed 1 of the same run), against a design target of 200 uV. It is an
+estimate because ngspice devices are silent in transient. Transfer curves and the error after
+the map are in `doc/fine_transfer.png` and `doc/coarse_transfer.png`, and the rows that are
+open stand in `signoff/pending` with their reasons.
+
+One 16-conversion whole-converter run (fine, tt) took 16 minutes on one thread, about 80 s
+of it netlist expansion, in a stand-alone ngspice run of an earlier revision of the same
+circuits while other simulations shared the machine. The plan's target is 10 minutes.
 
 ## Tools
 
@@ -102,3 +131,4 @@ are current.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/map_constant.rst`: how the map constant of each range was chosen.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
+- `doc/datasheet.md`: key parameters over the corners and the transfer curves.
