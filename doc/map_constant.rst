@@ -48,10 +48,11 @@ Where the numbers come from:
 - tau is the design value at tt and the plan's corner factor (1.34) at slow.
 
 Checks on the whole converter (schematic, ``signoff sim signoff/tdc.toml BENCH --corner C
---samples 0``):
+--samples 0`` on the revision before the PFD keepers):
 
 - coarse at tt gives its smallest endpoint error at M = 289 among 270, 280, 289 and 300.
-- fine at slow uses only codes 77 to 178 for +-0.95 ns. The time constant there is about 1.7
+- fine at slow uses only codes 77 to 178 for +-0.95 ns (77 to 179 in the clean-clone
+  sign-off run of commit 0c2db82). The time constant there is about 1.7
   times the typical one, not 1.34, so the slow M is lower than the table says. With so few
   codes the fine-range error at slow is set by quantization, and no choice of M between 200
   and 290 brings it under 2.4 LSB.
