@@ -1,5 +1,5 @@
 """Input timing of the whole-converter benches, shared by the deck generator and the post-processing."""
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 PERIOD = 100e-9
 FIRST = 50e-9
@@ -39,7 +39,6 @@ class Bench:
     cases: list
     ripple: bool = False
     ramp: bool = False
-    notes: list = field(default_factory=list)
 
     @property
     def stop_time(self):
