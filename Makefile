@@ -33,9 +33,10 @@ check-generated:
 	$(PYTHON) tools/gen_carray.py --check
 
 # whole converter at tt, 16 delays per range
+# The codes are printed even when a row is missed, and the exit status still says so.
 typ: setup rtl
-	signoff sim signoff/tdc.toml fine coarse --corner tt --samples 0 --out build/typ
-	cat build/typ/spec/fine/tt/post.log build/typ/spec/coarse/tt/post.log
+	signoff sim signoff/tdc.toml fine coarse --corner tt --samples 0 --out build/typ; \
+	status=$$?; cat build/typ/spec/fine/tt/post.log build/typ/spec/coarse/tt/post.log; exit $$status
 
 test: setup rtl check-generated
 	$(PYTHON) -m pytest -q tests

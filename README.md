@@ -83,7 +83,7 @@ The project needs these on the machine:
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the controller netlist, then runs the whole converter at tt with 16 delays per range and prints each code against the ideal |
+| `make typ` | builds the controller netlist, runs the whole converter at tt with 16 delays per range and prints each code against the ideal; it exits non-zero while a row at tt is missed |
 | `make test` | builds, checks the generated files and runs the Python tests (`pytest`) |
 | `make size` | gm/ID and delay tables for nfet_01v8 and pfet_01v8, then every device size in `spice/` |
 | `make sim BENCH=dac CORNER=slow` | one bench at one corner |
