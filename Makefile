@@ -5,8 +5,9 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
+CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl benches check-generated typ test size sim signoff layout model dnl clean
+.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout model dnl clean
 
 all: rtl
 
@@ -15,7 +16,7 @@ setup:
 	@for tool in ngspice yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
-rtl: $(RTL_NETLIST)
+rtl: $(RTL_NETLIST) $(CELLS)
 
 build/rtl/tdc_ctrl.v: rtl/tdc_ctrl.sv tools/synth.tcl
 	mkdir -p build/rtl
@@ -23,6 +24,10 @@ build/rtl/tdc_ctrl.v: rtl/tdc_ctrl.sv tools/synth.tcl
 
 $(RTL_NETLIST): build/rtl/tdc_ctrl.v tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
+
+# kit cells with junction areas, for every cell that the controller and the decks use
+$(CELLS): $(RTL_NETLIST) spice/tdc.spice $(wildcard benches/*.spice) tools/cells.py
+	$(PYTHON) tools/cells.py $@ $(RTL_NETLIST) spice/tdc.spice $(wildcard benches/*.spice)
 
 benches:
 	$(PYTHON) tools/gen_benches.py
@@ -34,7 +39,7 @@ check-generated:
 
 # whole converter at tt, 16 delays per range
 # The codes are printed even when a row is missed, and the exit status still says so.
-typ: setup rtl
+typ: setup rtl gds
 	signoff sim signoff/tdc.toml fine coarse --corner tt --samples 0 --out build/typ; \
 	status=$$?; cat build/typ/spec/fine/tt/post.log build/typ/spec/coarse/tt/post.log; exit $$status
 
@@ -45,13 +50,26 @@ size:
 	$(PYTHON) tools/size.py
 
 # one bench at one corner: make sim BENCH=dac CORNER=slow
-sim: setup rtl
+sim: setup rtl gds
 	signoff sim signoff/tdc.toml $(BENCH) --corner $(CORNER)
 
-signoff: setup rtl
+signoff: setup rtl gds
 	signoff run signoff/tdc.toml
 
-layout model dnl:
+GDS := build/layout/tdc_carray.gds
+
+gds: $(GDS)
+
+$(GDS): tools/draw_carray.py tools/gen_carray.py
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) tools/draw_carray.py
+
+# draw the DAC array, then DRC, LVS, extraction and the array's benches on the extracted array
+layout: setup rtl gds
+	signoff run -j 2 signoff/tdc_carray.toml
+	signoff sim signoff/tdc.toml dac speed --corner slow --samples 0 --out build/layout/benches
+
+model dnl:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

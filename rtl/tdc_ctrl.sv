@@ -1,8 +1,9 @@
 // Asynchronous SAR sequencer of the converter. A sample (SAMPLED) or a lone-edge
 // time-out starts a conversion and drops ARM; each rising VALID of the comparator then
 // stores one decision and raises one bottom plate of the lower side, eight times in all.
-// The end phase is timed by its own delay cell (ENDIN to ENDD): bottom plates return and
-// RSTTOP clears the top plates, then the result, the range and ARM are updated on ENDD.
+// The end phase runs on a chain of three delay cells (ENDIN, ENDA, ENDD): the bottom
+// plates return first, the result is loaded on ENDA while RSTTOP clears the top plates
+// for two cell periods, and the range and ARM are updated on ENDD.
 // There is no clock, so every register is clocked by the event that it records.
 
 module tdc_ctrl (
@@ -14,6 +15,7 @@ module tdc_ctrl (
   input  logic       valid,
   input  logic       outp,
   input  logic       dly,
+  input  logic       enda,
   input  logic       endd,
   output logic       arm,
   output logic       clkc,
@@ -73,24 +75,24 @@ module tdc_ctrl (
 
   // decisions
   // step is a thermometer: step[k] is set by decision k, and made[0] stands for the start.
+  // The code bits are never cleared. Each is written by its own decision before any
+  // plate or output reads it, so the result register can load it while busy falls.
   assign made = {step, 1'b1};
 
   always_ff @(posedge valid or negedge busy)
-    if (!busy) begin
-      step      <= '0;
-      code      <= '0;
-    end else begin
-      step      <= made[7:0];
-      for (int k = 1; k <= 8; k++)
-        if (made[k-1] && !made[k])
-          code[8-k] <= outp;
-    end
+    if (!busy) step <= '0;
+    else       step <= made[7:0];
+
+  always_ff @(posedge valid)
+    for (int k = 1; k <= 8; k++)
+      if (busy && made[k-1] && !made[k])
+        code[8-k] <= outp;
 
   // comparator clock and end phase
   assign end_phase = step[8] | timed_out;
   assign clkc      = busy & ~end_phase & ~dly;
   assign endin     = end_phase | ~rst_n;
-  assign rsttop    = ~rst_n | (end_phase & ~endd);
+  assign rsttop    = ~rst_n | (enda & ~endd);
 
   // bottom plates
   // Decision k raises plate 7-k of the lower side: N when P won (code bit set), else P.
@@ -102,8 +104,8 @@ module tdc_ctrl (
     assign dp[7-k] = step[k] & ~code[8-k] & ~end_phase;
   end
 
-  // result
-  always_ff @(posedge endd or negedge rst_n)
+  // result, one cell period after the last decision and before busy falls
+  always_ff @(posedge enda or negedge rst_n)
     if (!rst_n) begin
       dout        <= '0;
       ovr         <= 1'b0;

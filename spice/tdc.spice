@@ -21,17 +21,49 @@ XDTO1 PH TO1 VDD VSS tdc_dcell
 XDTO2 TO1 TO2 VDD VSS tdc_dcell
 XDTO3 TO2 TIMEOUT VDD VSS tdc_dcell
 
-* end-phase timing
-XDEND ENDIN ENDD VDD VSS tdc_dcell
+* end phase, three cells: plates return, then two periods of top-plate reset
+XDEND1 ENDIN ENDA VDD VSS tdc_dcell
+XDEND2 ENDA ENDB VDD VSS tdc_dcell
+XDEND3 ENDB ENDD VDD VSS tdc_dcell
 
 * controller
-XCTRL RST_N RANGE SAMPLED TIMEOUT UP VALID OUTP DLY ENDD ARM CLKC ENDIN RSTTOP RANGE_Q
-+ RP6 RP5 RP4 RP3 RP2 RP1 RP0 RN6 RN5 RN4 RN3 RN2 RN1 RN0
+XCTRL RST_N RANGE SAMPLED TIMEOUT UP VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDINC RSTTOPC RANGEQC
++ RPC6 RPC5 RPC4 RPC3 RPC2 RPC1 RPC0 RNC6 RNC5 RNC4 RNC3 RNC2 RNC1 RNC0
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 OVR RNG DONE VDD VSS tdc_ctrl
 
+* clock buffers into the controller
+* VALID clocks sixteen registers and ENDA eleven; the cells' own outputs are too weak for
+* that many pins, and a slow edge across them lets the simulator's step decide races.
+XKVALID VALID VSS VSS VDD VDD VALIDK tdc_hd__clkbuf_4
+XKENDA ENDA VSS VSS VDD VDD ENDAK tdc_hd__clkbuf_4
+XKENDD ENDD VSS VSS VDD VDD ENDDK tdc_hd__clkbuf_4
+
+* controller outputs into the analog blocks
+* One cell for P and N, so both sides of the DAC switch with the same delay.
+XBARM ARMC VSS VSS VDD VDD ARM tdc_hd__buf_2
+XBCLKC CLKCC VSS VSS VDD VDD CLKC tdc_hd__buf_2
+XBENDIN ENDINC VSS VSS VDD VDD ENDIN tdc_hd__buf_1
+XBRSTTOP RSTTOPC VSS VSS VDD VDD RSTTOP tdc_hd__buf_2
+XBRANGEQ RANGEQC VSS VSS VDD VDD RANGE_Q tdc_hd__buf_2
+XBRP6 RPC6 VSS VSS VDD VDD RP6 tdc_hd__buf_4  $ bit 6 driver input, about 25 fF
+XBRN6 RNC6 VSS VSS VDD VDD RN6 tdc_hd__buf_4
+XBRP5 RPC5 VSS VSS VDD VDD RP5 tdc_hd__buf_2
+XBRN5 RNC5 VSS VSS VDD VDD RN5 tdc_hd__buf_2
+XBRP4 RPC4 VSS VSS VDD VDD RP4 tdc_hd__buf_2
+XBRN4 RNC4 VSS VSS VDD VDD RN4 tdc_hd__buf_2
+XBRP3 RPC3 VSS VSS VDD VDD RP3 tdc_hd__buf_1
+XBRN3 RNC3 VSS VSS VDD VDD RN3 tdc_hd__buf_1
+XBRP2 RPC2 VSS VSS VDD VDD RP2 tdc_hd__buf_1
+XBRN2 RNC2 VSS VSS VDD VDD RN2 tdc_hd__buf_1
+XBRP1 RPC1 VSS VSS VDD VDD RP1 tdc_hd__buf_1
+XBRN1 RNC1 VSS VSS VDD VDD RN1 tdc_hd__buf_1
+XBRP0 RPC0 VSS VSS VDD VDD RP0 tdc_hd__buf_1
+XBRN0 RNC0 VSS VSS VDD VDD RN0 tdc_hd__buf_1
+
 * estimated wire loads
-CWTOPP TOPP VSS 40f  $ top-plate bus across the array to the comparator
-CWTOPN TOPN VSS 40f
+* The array's own wiring comes from its extraction, so only the nets between blocks are here.
+CWTOPP TOPP VSS 10f  $ array edge to the comparator inputs, 50 um
+CWTOPN TOPN VSS 10f
 CWUP UP VSS 10f  $ PFD to steering and controller, 100 um
 CWDN DN VSS 10f
 CWPH PH VSS 5f
@@ -44,20 +76,8 @@ CWVALID VALID VSS 10f
 CWOUTP OUTP VSS 5f
 CWDLY DLY VSS 5f
 CWENDIN ENDIN VSS 5f
-CWENDD ENDD VSS 10f
-CWBP6 BP6 VSS 20f  $ bottom-plate wiring grows with the bit weight
-CWBN6 BN6 VSS 20f
-CWBP5 BP5 VSS 10f
-CWBN5 BN5 VSS 10f
-CWBP4 BP4 VSS 5f
-CWBN4 BN4 VSS 5f
-CWBP3 BP3 VSS 3f
-CWBN3 BN3 VSS 3f
-CWBP2 BP2 VSS 2f
-CWBN2 BN2 VSS 2f
-CWBP1 BP1 VSS 2f
-CWBN1 BN1 VSS 2f
-CWBP0 BP0 VSS 2f
-CWBN0 BN0 VSS 2f
+CWENDA ENDA VSS 5f
+CWENDB ENDB VSS 5f
+CWENDD ENDD VSS 5f
 
 .ends tdc

@@ -145,6 +145,56 @@ def spread(periods):
     return max(codes) - min(codes)
 
 
+def plate_residue(trace, bench, lead=1e-9):
+    """Worst plate voltage left 1 ns before each sample's first edge, in V: each plate
+    against VSS and the two against each other."""
+    missing = [name for name in ("xtdc.topp", "xtdc.topn") if name not in trace]
+    if missing:
+        raise TraceError(f"trace lacks {', '.join(missing)}")
+    time = trace["time"]
+    worst = 0.0
+    for index, case in enumerate(bench.cases):
+        edges = case.start + case.stop
+        if not edges:
+            continue
+        when = bench.period_start(index) + min(edges) - lead
+        if not time[0] <= when <= time[-1]:
+            raise TraceError(f"sample {index}: {when * 1e9:.2f} ns lies outside the trace")
+        plate_p = value_at(time, trace["xtdc.topp"], when)
+        plate_n = value_at(time, trace["xtdc.topn"], when)
+        worst = max(worst, abs(plate_p), abs(plate_n), abs(plate_p - plate_n))
+    return worst
+
+
+def decisions(trace, begin, end):
+    """OUTP at each rising VALID between begin and end, first decision first."""
+    missing = [name for name in ("xtdc.valid", "xtdc.outp") if name not in trace]
+    if missing:
+        raise TraceError(f"trace lacks {', '.join(missing)}")
+    time = trace["time"]
+    level = logic_threshold(trace)
+    edges = crossings(time, trace["xtdc.valid"], level)
+    edges = edges[(edges > begin) & (edges <= end)]
+    return [int(value_at(time, trace["xtdc.outp"], when) > level) for when in edges]
+
+
+def dout_mismatches(trace, results, bench):
+    """Conversions whose DOUT is not the eight decisions read at each rising VALID.
+    A forced result (OVR with no decision at all) has nothing to compare."""
+    count = 0
+    previous = bench.period_start(0)
+    for when, code, ovr, _ in results:
+        period = math.floor((when - stimulus.FIRST) / stimulus.PERIOD)
+        bits = decisions(trace, max(previous, bench.period_start(period)), when)
+        previous = when
+        if not bits and ovr:
+            continue
+        word = sum(bit << (7 - k) for k, bit in enumerate(bits))
+        if len(bits) != 8 or word != code:
+            count += 1
+    return count
+
+
 def conversion_times(trace, bench):
     """Later input edge to ARM rising again, for each sample."""
     time = trace["time"]
@@ -177,6 +227,10 @@ def edge_failures(periods, bench):
             reference = references.get(case.expect[1])
             ok = (len(results) == 1 and not results[0][2] and reference is not None
                   and abs(results[0][1] - reference) <= 1)
+        elif kind == "same":
+            reference = references.get(case.expect[1])
+            ok = (len(results) == 1 and not results[0][2] and reference is not None
+                  and results[0][1] == reference)
         elif kind == "forced":
             ok = [r[1] for r in results] == case.expect[1] and all(r[2] for r in results)
         elif kind == "none":
@@ -204,6 +258,14 @@ def main(bench_name, run_dir):
             continue
         ideal = ideal_code(delays[index], bench.range_name)
         print(f"sample {index:2d}: delay {delays[index] * 1e12:+.1f} ps, code {shown}, ideal {ideal}")
+
+    try:
+        mismatches = dout_mismatches(trace, results, bench)
+        residue = plate_residue(trace, bench)
+    except TraceError as error:
+        raise SystemExit(f"{bench_name}: {error}")
+    print(f"dout_mismatch = {mismatches}")
+    print(f"residue_mv = {residue * 1e3:.3f}")
 
     if bench.ramp:
         print(f"bad_codes = {bad_codes(periods, delays)}")

@@ -80,6 +80,7 @@ def edges_cases():
         Case([OFFSET + 30e-9], [OFFSET], ("forced", [0, 255])),
         Case([OFFSET], [OFFSET + 0.5e-9], ("none",), reset=(15e-9, 25e-9)),
         sample(-0.5e-9, ("near", 1)),
+        Case([OFFSET], [OFFSET + 0.5e-9], ("same", 0), reset=(-8e-9, -3e-9)),
     ]
 
 

@@ -154,13 +154,18 @@ def test_edges_expectations():
     good = [[(0, 170, False, False)], [(0, 85, False, False)], [(0, 171, False, False)],
             [(0, 255, True, False)], [(0, 0, True, False)],
             [(0, 255, True, False), (1, 0, True, False)], [(0, 0, True, False), (1, 255, True, False)],
-            [], [(0, 84, False, False)]]
+            [], [(0, 84, False, False)], [(0, 170, False, False)]]
     assert conversions.edge_failures(good, bench) == []
     bad = [list(p) for p in good]
     bad[2] = [(0, 175, False, False)]
     bad[5] = [(0, 255, True, False), (1, 12, False, False)]
     bad[7] = [(0, 170, False, False)]
     assert [f[0] for f in conversions.edge_failures(bad, bench)] == [2, 5, 7]
+    # after a reset pulse the first delay must read exactly its code again
+    for code in (169, 171):
+        moved = [list(p) for p in good]
+        moved[9] = [(0, code, False, False)]
+        assert [f[0] for f in conversions.edge_failures(moved, bench)] == [9]
 
 
 def test_ideal_code_is_odd_symmetric_and_monotonic():
@@ -171,3 +176,91 @@ def test_ideal_code_is_odd_symmetric_and_monotonic():
     assert all(a + b == 255 for a, b in zip(codes, reversed(codes)))
     assert ideal_code(1e-12, "fine") == 128 and ideal_code(-1e-12, "fine") == 127
 
+
+
+def decision_trace(bench, plates=None, words=None, step=10e-12):
+    """A trace on a 10 ps grid: plate levels held over each period, and for each period a
+    word sent MSB first as OUTP at eight rising VALIDs, then DONE."""
+    stop = bench.stop_time
+    time = np.arange(0.0, stop, step)
+    trace = {name: np.zeros_like(time) for name in ("xtdc.topp", "xtdc.topn", "xtdc.valid", "xtdc.outp", "done")}
+    trace["time"] = time
+    trace["vddd"] = np.full_like(time, 1.8)
+    for index in range(len(bench.cases)):
+        base = bench.period_start(index)
+        inside = (time >= base) & (time < base + stimulus.PERIOD)
+        if plates is not None:
+            trace["xtdc.topp"][inside] = plates[index][0]
+            trace["xtdc.topn"][inside] = plates[index][1]
+        if words is not None and words[index] is not None:
+            for k in range(8):
+                rise = base + 10e-9 + 5e-9 * k
+                bit = (words[index] >> (7 - k)) & 1
+                trace["xtdc.outp"][(time >= rise - 0.3e-9) & (time < rise + 2e-9)] = 1.8 * bit
+                trace["xtdc.valid"][(time >= rise) & (time < rise + 2e-9)] = 1.8
+    return trace
+
+
+def results_of(bench, codes, ovr=None):
+    return [(bench.period_start(i) + 60e-9, code, bool(ovr and ovr[i]), False)
+            for i, code in enumerate(codes)]
+
+
+def test_plate_residue_is_the_worst_plate_or_difference():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9), stimulus.sample(-0.2e-9)])
+    quiet = [(0.0, 0.0), (0.0, 0.0)]
+    assert conversions.plate_residue(decision_trace(bench, quiet), bench) == pytest.approx(0.0)
+    assert conversions.plate_residue(decision_trace(bench, [(0.0, 0.0), (3e-4, 1e-4)]), bench) == pytest.approx(3e-4)
+    assert conversions.plate_residue(decision_trace(bench, [(1e-4, 3e-4), (0.0, 0.0)]), bench) == pytest.approx(3e-4)
+    # opposite signs: the difference is the worst
+    assert conversions.plate_residue(decision_trace(bench, [(2e-4, -2e-4), (0.0, 0.0)]), bench) == pytest.approx(4e-4)
+    assert conversions.plate_residue(decision_trace(bench, [(-2e-4, 2e-4), (0.0, 0.0)]), bench) == pytest.approx(4e-4)
+
+
+def test_plate_residue_is_read_before_the_first_edge():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.5e-9)])
+    trace = decision_trace(bench, [(0.0, 0.0)])
+    edge = bench.period_start(0) + stimulus.OFFSET
+    trace["xtdc.topp"][trace["time"] >= edge] = 0.3
+    assert conversions.plate_residue(trace, bench) == pytest.approx(0.0)
+    trace["xtdc.topp"][trace["time"] >= edge - 1.5e-9] = 0.3
+    assert conversions.plate_residue(trace, bench) == pytest.approx(0.3)
+
+
+def test_plate_residue_needs_the_plates():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9)])
+    trace = decision_trace(bench, [(0.0, 0.0)])
+    del trace["xtdc.topn"]
+    with pytest.raises(conversions.TraceError):
+        conversions.plate_residue(trace, bench)
+
+
+def test_dout_mismatch_compares_each_decision_in_order():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9), stimulus.sample(-0.2e-9)])
+    words = [0b10110010, 0b01001101]
+    trace = decision_trace(bench, words=words)
+    assert conversions.dout_mismatches(trace, results_of(bench, words), bench) == 0
+    # one lost bit, the first conversion then the second
+    assert conversions.dout_mismatches(trace, results_of(bench, [0b10110000, words[1]]), bench) == 1
+    assert conversions.dout_mismatches(trace, results_of(bench, [words[0], 0b01001100]), bench) == 1
+    # the decisions read LSB first would give the bit-reversed word
+    assert conversions.dout_mismatches(trace, results_of(bench, [0b01001101, 0b10110010]), bench) == 2
+
+
+def test_dout_mismatch_counts_a_missing_decision_and_skips_a_forced_result():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9), stimulus.sample(-0.2e-9)])
+    trace = decision_trace(bench, words=[0b10000001, None])
+    assert conversions.dout_mismatches(trace, results_of(bench, [0b10000001, 0], [False, True]), bench) == 0
+    assert conversions.dout_mismatches(trace, results_of(bench, [0b10000001, 0], [False, False]), bench) == 1
+    seven = decision_trace(bench, words=[0b10000001, None])
+    last = bench.period_start(0) + 10e-9 + 5e-9 * 7
+    seven["xtdc.valid"][(seven["time"] >= last)] = 0.0
+    assert conversions.dout_mismatches(seven, results_of(bench, [0b10000001, 0], [False, True]), bench) == 1
+
+
+def test_dout_mismatch_needs_valid_and_outp():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9)])
+    trace = decision_trace(bench, words=[5])
+    del trace["xtdc.valid"]
+    with pytest.raises(conversions.TraceError):
+        conversions.dout_mismatches(trace, results_of(bench, [5]), bench)

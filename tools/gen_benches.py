@@ -15,7 +15,8 @@ TITLES = {
 }
 
 RECORDED = ["done", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0",
-            "ovr", "rng", "start", "stop", "rst_n", "vddd", "xtdc.arm"]
+            "ovr", "rng", "start", "stop", "rst_n", "vddd", "xtdc.arm",
+            "xtdc.topp", "xtdc.topn", "xtdc.valid", "xtdc.outp"]
 
 
 def ns(seconds):
@@ -74,7 +75,7 @@ def deck(bench):
            "",
            ".include $ROOT/spice/tdc.spice",
            ".include $ROOT/build/rtl/tdc_ctrl.spice",
-           ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+           ".include $ROOT/build/rtl/cells.spice",
            ".param vdd=1.8 vref=1.2",
            ".csparam supply={vdd}",
            ".csparam reference={vref}",
@@ -115,7 +116,7 @@ def deck(bench):
             "",
             "* outputs into the digital controller, one gate input each (about 2 fF, as a flip-flop D pin)"]
     for net in ["DOUT7", "DOUT6", "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "OVR", "RNG", "DONE"]:
-        out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} sky130_fd_sc_hd__inv_1")
+        out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} tdc_hd__inv_1")
     out += ["",
             "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
             ".options klu",

@@ -2,14 +2,17 @@
 
 Usage: python3 tools/netlist.py NETLIST.v OUT.spice
 
-The cell port order comes from the kit's own SPICE library, so the instances line up with
-the subcircuits that the benches simulate. Supplies are VDD and VSS (wells on the rails).
+The cell port order comes from the kit's own SPICE library. Each instance names the copy of
+its cell with junction areas that tools/cells.py writes (tdc_hd__NAME). Supplies are VDD and VSS
+(wells on the rails).
 """
 import os
 import re
 import sys
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_PREFIX = "sky130_fd_sc_hd__"
+PREFIX = "tdc_hd__"
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
@@ -136,7 +139,7 @@ def write_spice(name, ports, instances, aliases, cell_ports):
         unknown = set(connections) - set(cell_ports[cell])
         if unknown:
             raise NetlistError(f"{inst} ({cell}) has pins the kit cell lacks: {sorted(unknown)}")
-        lines.append(f"X{number} {' '.join(nodes)} {cell}")
+        lines.append(f"X{number} {' '.join(nodes)} {PREFIX}{cell.removeprefix(KIT_PREFIX)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
