@@ -1,4 +1,4 @@
-tdc_comp offset, decision time and noise estimate
+tdc_comp offset and kickback from floating plates, decision time, power and noise estimate
 .param vdd=1.8 vref=1.2
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/tdc_comp.spice
@@ -7,25 +7,42 @@ tdc_comp offset, decision time and noise estimate
 vsupply vdd 0 {vdd}
 vcomp vddcomp 0 {vdd}
 
-* clock, 200 MHz through two bench inverters
-* The hold source sits at 0 V in the transient and lifts CLKC for the .noise bias point.
-vclock clocksrc 0 pulse(0 {vdd} 9.5n 50p 50p 2.45n 5n)
-vclockhold clock0 clocksrc dc 0
+* clock, one decision every 7 ns through two bench inverters
+* The idle source pulls the clock pulses down by the supply for the first 12.5 ns of every
+* 35 ns step, so each step begins with a long reset while the plates are loaded. The hold
+* source sits at 0 V in the transient and lifts CLKC for the .noise bias point.
+vclock clocksrc 0 pulse(0 {vdd} 0 50p 50p 4.45n 7n)
+vidle clockidle clocksrc pulse({-vdd} 0 12.5n 50p 50p 21.45n 35n)
+vclockhold clock0 clockidle dc 0
 XCK1P clock1 clock0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCK1N clock1 clock0 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCK2P clkc clock1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCK2N clkc clock1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* inputs around 0.3 V
-* The difference ramps from -10 mV to +10 mV over 200 decisions (0.1 mV each, centred on the
-* CLKC edges), then sits at +1 mV and -1 mV for three decisions each. The last of each is
-* measured, after more than four RC time constants.
-vinp sourcep 0 pwl(0 0.295 7n 0.295 1007n 0.305 1008n 0.3005 1022n 0.3005 1023n 0.2995 1040n 0.2995)
-vinn sourcen 0 pwl(0 0.305 7n 0.305 1007n 0.295 1008n 0.2995 1022n 0.2995 1023n 0.3005 1040n 0.3005)
+* plate sources
+* At the start of each step the sources move to the next common mode and difference, the
+* switches load the plates from 1.5 ns to 13 ns, and three decisions follow on the floating
+* plates at 14, 21 and 28 ns. The difference changes sign from step to step, so each first
+* floating decision follows decisions of the other outcome:
+*   0.1 V +20 mV, 0.2 V -20 mV, 0.3 V +20 mV, 0.4 V -20 mV, 0.5 V +20 mV, 0.6 V -20 mV,
+*   0.3 V +500 mV as in a sign decision, then 0.65 V +1 mV and 0.02 V -1 mV for the decision
+*   time at the ends of the range
+vinp sourcep 0 pwl(0 0.11 36n 0.11 36.2n 0.19 71n 0.19 71.2n 0.31 106n 0.31 106.2n 0.39
++ 141n 0.39 141.2n 0.51 176n 0.51 176.2n 0.59 211n 0.59 211.2n 0.55 246n 0.55 246.2n 0.6505
++ 281n 0.6505 281.2n 0.0195)
+vinn sourcen 0 pwl(0 0.09 36n 0.09 36.2n 0.21 71n 0.21 71.2n 0.29 106n 0.29 106.2n 0.41
++ 141n 0.41 141.2n 0.49 176n 0.49 176.2n 0.61 211n 0.61 211.2n 0.05 246n 0.05 246.2n 0.6495
++ 281n 0.6495 281.2n 0.0205)
+vsample samplesrc 0 pulse({vdd} 0 13n 50p 50p 23.45n 35n)
+XSW1P sample1 samplesrc vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW1N sample1 samplesrc 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW2P sample sample1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSW2N sample sample1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switches of about 300 Ohm, settled within the load phase
+XSWP sourcep sample topp 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSWN sourcen sample topn 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* array impedance, about 0.9 kOhm and 2.7 pF per side
-XRP sourcep topp 0 sky130_fd_pr__res_high_po_5p73 l=15
-XRN sourcen topn 0 sky130_fd_pr__res_high_po_5p73 l=15
+* top plates, about 2.7 pF a side
 XCP topp 0 sky130_fd_pr__cap_mim_m3_1 W=36.6 L=36.6
 XCN topn 0 sky130_fd_pr__cap_mim_m3_1 W=36.6 L=36.6
 
@@ -37,10 +54,12 @@ XDUT inp inn clkc outp outn valid vddcomp 0 tdc_comp
 
 * integration-phase hold for the .noise bias point
 * These resistors are 1 TOhm in the transient and 1 mOhm in the noise analysis, where they hold
-* the pair drains at their integration level and the latch nodes at reset. They are noiseless,
-* so only the comparator's devices and the array resistors are counted.
+* the plates at their sources, the pair drains at their integration level and the latch nodes
+* at reset. They are noiseless, so only the comparator's devices are counted.
 vdrainp drainp 0 dc 0
 vdrainn drainn 0 dc 0
+rholdtp topp sourcep 1e12 noisy=0
+rholdtn topn sourcen 1e12 noisy=0
 rholddp xdut.dp drainp 1e12 noisy=0
 rholddn xdut.dn drainn 1e12 noisy=0
 rholdlp xdut.latp 0 1e12 noisy=0
@@ -58,93 +77,114 @@ XLOADV valid 0 sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 .control
 set num_threads=1
 option sparse
-save v(vdd) v(clkc) v(xdut.clkb) v(outp) v(outn) v(valid) v(xdut.dp) v(xdut.dn) v(xdut.latp) v(xdut.latn) i(vcomp)
-tran 10p 1040n 0 50p
-let vmid = v(vdd)[0]/2
-set vmid = "$&vmid"
+save v(vdd) v(clkc) v(outp) v(outn) v(valid) v(topp) v(topn) v(xdut.tail) v(xdut.dp) v(xdut.dn)
++ v(xdut.latp) v(xdut.latn) i(vcomp)
+tran 10p 316n 0 50p
+let supply = v(vdd)[0]
+set supply = "$&supply"
+linearize v(clkc) v(outp) v(outn) v(valid) v(topp) v(topn) v(xdut.tail) v(xdut.dp) v(xdut.dn)
++ v(xdut.latp) v(xdut.latn) i(vcomp)
+let supply = $supply
+let vmid = supply/2
+let step = 10e-12
+let period = 7e-9
+let segment = 35e-9
 
-* OUTP and OUTN on a 10 ps grid for the sampling loop
-linearize v(outp) v(outn)
-
-* count decisions that OUTP wins
-let vmid = $vmid
-let period = 5e-9
-let tfirst = 9.5e-9 + 2.35e-9
-let count_p = 0
-let count_undecided = 0
-let count_flips = 0
-let last = 0
-let k = 0
-while k < 200
-  let index = floor((tfirst + k*period)/10e-12 + 0.5)
-  let won = 0
-  if v(outp)[index] > vmid
-    let count_p = count_p + 1
-    let won = 1
-  end
-  if v(outp)[index] < vmid
-    if v(outn)[index] < vmid
-      let count_undecided = count_undecided + 1
+* each floating decision
+* Plate difference and common mode 100 ps before the clock edge and 100 ps before the next one.
+* Times come from counting grid points below mid-supply from 100 ps before the edge to the end
+* of the clock pulse, because each signal crosses once in that window.
+let kick_worst = vector(7)*0
+let drift_worst = vector(7)*0
+let decision_result = 0
+let margin_result = 1e6
+let residue_result = 0
+let charge = 0
+let undecided = 0
+let s = 0
+while s < 9
+  let k = 2
+  while k < 5
+    let edge = s*segment + k*period
+    let before = floor((edge - 100e-12)/step + 0.5)
+    let after = before + floor(period/step + 0.5)
+    if s < 7
+      let kick = abs((v(topp)[after] - v(topn)[after]) - (v(topp)[before] - v(topn)[before]))
+      let drift = abs((v(topp)[after] + v(topn)[after]) - (v(topp)[before] + v(topn)[before]))/2
+      if kick > kick_worst[s]
+        let kick_worst[$&s] = kick
+      end
+      if drift > drift_worst[s]
+        let drift_worst[$&s] = drift
+      end
     end
-  end
-  if k > 0
-    if won <> last
-      let count_flips = count_flips + 1
+    if s < 6
+      let drawn = i(vcomp)[$&before,$&after]
+      let charge = charge - mean(drawn)*period
     end
+    let residue = max(max(v(xdut.tail)[after], v(xdut.latp)[after]), max(v(xdut.dp)[after], v(xdut.dn)[after]))
+    let residue_result = max(residue_result, max(residue, v(xdut.latn)[after]))
+    let last = before + floor(4.5e-9/step + 0.5)
+    let clock_low = v(clkc)[$&before,$&last] lt vmid
+    let valid_low = v(valid)[$&before,$&last] lt vmid
+    let outputs_low = (v(outp)[$&before,$&last] + v(outn)[$&before,$&last]) lt vmid
+    let clock_count = mean(clock_low)*length(clock_low)
+    let valid_count = mean(valid_low)*length(valid_low)
+    let outputs_count = mean(outputs_low)*length(outputs_low)
+    if valid_count > length(valid_low) - 2
+      let undecided = undecided + 1
+    end
+    let decision_result = max(decision_result, (valid_count - clock_count)*step*1e9)
+    let margin_result = min(margin_result, (valid_count - outputs_count)*step*1e12)
+    let k = k + 1
   end
-  let last = won
-  let k = k + 1
+  let s = s + 1
 end
 
-* no transition in the ramp means the offset is out of range
-* The measure below then fails on purpose, and its missing vector stops the deck.
-let offset_result = -10 + 0.1*(200 - count_p)
-let edge_count = count_p*(200 - count_p)
-if edge_count = 0
-  meas tran no_transition when v(outp)=10
-  let offset_result = no_transition*1
+* kickback and decision figures
+let kick_mv = kick_worst*1e3
+let kick_0p1 = kick_mv[0]
+let kick_0p2 = kick_mv[1]
+let kick_0p3 = kick_mv[2]
+let kick_0p4 = kick_mv[3]
+let kick_0p5 = kick_mv[4]
+let kick_0p6 = kick_mv[5]
+let kick_wide = kick_mv[6]
+let kick_result = vecmax(kick_mv[0,5])
+let drift_result = vecmax(drift_worst)*1e3
+echo "kickback_cm_0p1_mv = $&kick_0p1"
+echo "kickback_cm_0p2_mv = $&kick_0p2"
+echo "kickback_cm_0p3_mv = $&kick_0p3"
+echo "kickback_cm_0p4_mv = $&kick_0p4"
+echo "kickback_cm_0p5_mv = $&kick_0p5"
+echo "kickback_cm_0p6_mv = $&kick_0p6"
+echo "kickback_mv = $&kick_result"
+echo "kickback_wide_mv = $&kick_wide"
+echo "common_mode_drift_mv = $&drift_result"
+
+* A decision that never came leaves no figure for its timing, and voids the run.
+if undecided > 0
+  echo "$&undecided decisions without VALID"
+  meas tran no_decision when v(valid)=10
+  let decision_result = no_decision*1
 else
-  echo "decisions won by OUTP: $&count_p of 200, undecided: $&count_undecided, outcome changes: $&count_flips"
-  echo "offset_mv = $&offset_result"
+  echo "decision_ns = $&decision_result"
+  echo "valid_after_output_ps = $&margin_result"
 end
-set offset_result = "$&offset_result"
-setplot tran1
-let vmid = $vmid
-
-* decision time at +1 mV and -1 mV, slower one
-* With an offset beyond 1 mV both decisions go the same way, so the winner is found from the
-* sum of the two outputs (the loser stays low).
-let outputs = v(outp) + v(outn)
-meas tran clock_a when v(clkc)=vmid rise=203
-meas tran valid_a when v(valid)=vmid rise=203
-meas tran output_a when outputs=vmid td=1019n rise=1
-meas tran clock_b when v(clkc)=vmid rise=206
-meas tran valid_b when v(valid)=vmid rise=206
-meas tran output_b when outputs=vmid td=1034n rise=1
-let decision_a = (valid_a - clock_a)*1e9
-let decision_b = (valid_b - clock_b)*1e9
-let decision_result = max(decision_a, decision_b)
-echo "decision_ns = $&decision_result"
-let margin_result = min(valid_a - output_a, valid_b - output_b)*1e12
-echo "valid_after_output_ps = $&margin_result"
-
-* reset residue when VALID falls
-meas tran residue_dp find v(xdut.dp) when v(valid)=vmid fall=203
-meas tran residue_dn find v(xdut.dn) when v(valid)=vmid fall=203
-meas tran residue_lp find v(xdut.latp) when v(valid)=vmid fall=203
-meas tran residue_ln find v(xdut.latn) when v(valid)=vmid fall=203
-let residue_result = max(max(residue_dp, residue_dn), max(residue_lp, residue_ln))/v(vdd)[0]*100
+let residue_result = residue_result/supply*100
 echo "reset_residue_pct = $&residue_result"
 
-* power at 90 M decisions per second, from the comparator supply over the last four decisions
-meas tran charge integ i(vcomp) from=1019n to=1039n
-let power_result = -charge*v(vdd)[0]/4*90e6*1e6
+* power at 90 M decisions per second, the mean of the 18 decisions at 0.1 to 0.6 V
+let power_result = charge/18*supply*90e6*1e6
 echo "power_uw = $&power_result"
 
-* integration window: tail switch on to the first latch node at 0.3 V
-meas tran tail_on when v(xdut.clkb)=vmid td=1019n fall=1
-meas tran latch_rise_p when v(xdut.latp)=0.3 td=1019n rise=1
-meas tran latch_rise_n when v(xdut.latn)=0.3 td=1019n rise=1
+* integration window of the first floating decision at 0.3 V
+* tail switch on to the first latch node at 0.3 V
+setplot tran1
+let vmid = $supply/2
+meas tran tail_on when v(clkc)=vmid td=83.8n rise=1
+meas tran latch_rise_p when v(xdut.latp)=0.3 td=83.8n rise=1
+meas tran latch_rise_n when v(xdut.latn)=0.3 td=83.8n rise=1
 let latch_rise = min(latch_rise_p, latch_rise_n)
 meas tran drain_mean_p avg v(xdut.dp) from=$&tail_on to=$&latch_rise
 meas tran drain_mean_n avg v(xdut.dn) from=$&tail_on to=$&latch_rise
@@ -156,18 +196,113 @@ set bandwidth = "$&bandwidth"
 set window_ps = "$&window_ps"
 set drain_level = "$&drain_level"
 
-* noise bias: tail on, inputs at the measured offset, drains at their mean level, latch at reset
-save all
-let supply = v(vdd)[0]
-alter vclockhold dc = $&supply
-let probe = ($offset_result + 10)*1e-3
-alter vprobe dc = $&probe
+* offset from the plates, by bisection at each common mode
+* Each trial loads the plates from the sources, opens the switches 1 ns before the clock and
+* reads the outputs 4.4 ns after it. The bracket holds the plate differences just before the
+* clock, so switch injection is taken out. Both ends of +-20 mV are tried first, and an
+* offset beyond them voids the run. Nine halvings leave a bracket of 0.08 mV.
+setplot new
+set results = $curplot
+let offsets = vector(6)*0
+let out_of_range = 0
+let c = 0
+while c < 6
+  let common = 0.1 + 0.1*c
+  let low = -0.02
+  let high = 0.02
+  let low_plates = 0
+  let high_plates = 0
+  let trial = 0
+  while trial < 11
+    if trial = 0
+      let difference = low
+    else
+      if trial = 1
+        let difference = high
+      else
+        let difference = (low + high)/2
+      end
+    end
+    let plus = common + difference/2
+    let minus = common - difference/2
+    alter @vinp[pwl] = [ 0 $&plus 1e-6 $&plus ]
+    alter @vinn[pwl] = [ 0 $&minus 1e-6 $&minus ]
+    tran 10p 18.5n 0 50p
+    set raw = $curplot
+    linearize v(topp) v(topn) v(outp) v(outn)
+    set grid = $curplot
+    let plates = v(topp)[1390] - v(topn)[1390]
+    let outcome = v(outp)[1840] gt $supply/2
+    set plates = "$&plates"
+    set outcome = "$&outcome"
+    setplot $results
+    destroy $raw
+    destroy $grid
+    let plates = $plates
+    let outcome = $outcome
+    if trial = 0
+      let low_plates = plates
+      let out_of_range = max(out_of_range, outcome)
+    end
+    if trial = 1
+      let high_plates = plates
+      let out_of_range = max(out_of_range, 1 - outcome)
+    end
+    if trial > 1
+      if outcome = 1
+        let high = difference
+        let high_plates = plates
+      else
+        let low = difference
+        let low_plates = plates
+      end
+    end
+    let trial = trial + 1
+  end
+  let offsets[$&c] = (low_plates + high_plates)/2*1e3
+  let c = c + 1
+end
+let offset_0p1 = offsets[0]
+let offset_0p2 = offsets[1]
+let offset_0p3 = offsets[2]
+let offset_0p4 = offsets[3]
+let offset_0p5 = offsets[4]
+let offset_0p6 = offsets[5]
+let offset_spread = vecmax(offsets) - vecmin(offsets)
+if out_of_range
+  echo "offset beyond +-20 mV at one common mode at least"
+  setplot tran1
+  meas tran no_offset when v(outp)=10
+  let offset_0p3 = no_offset*1
+else
+  echo "offset_cm_0p1_mv = $&offset_0p1"
+  echo "offset_cm_0p2_mv = $&offset_0p2"
+  echo "offset_cm_0p3_mv = $&offset_0p3"
+  echo "offset_cm_0p4_mv = $&offset_0p4"
+  echo "offset_cm_0p5_mv = $&offset_0p5"
+  echo "offset_cm_0p6_mv = $&offset_0p6"
+  echo "offset_spread_mv = $&offset_spread"
+  echo "offset_mv = $&offset_0p3"
+end
+
+* noise bias: tail on, plates at the offset at 0.3 V, drains at their mean level, latch at reset
+* The idle source sits at -1.8 V at time zero, so the hold source lifts CLKC by twice the supply.
+setplot $results
+let lift = 2*$supply
+let plus = 0.3 + offset_0p3*0.5e-3
+let minus = 0.3 - offset_0p3*0.5e-3
+alter @vinp[pwl] = [ 0 $&plus 1e-6 $&plus ]
+alter @vinn[pwl] = [ 0 $&minus 1e-6 $&minus ]
+alter vclockhold dc = $&lift
 alter vdrainp dc = $drain_level
 alter vdrainn dc = $drain_level
+alter rholdtp = 1e-3
+alter rholdtn = 1e-3
 alter rholddp = 1e-3
 alter rholddn = 1e-3
 alter rholdlp = 1e-3
 alter rholdln = 1e-3
+save all
 op
 let pair_current = (i(vdrainp) + i(vdrainn))/2
 let latch_current = max(abs(v(xdut.latp)), abs(v(xdut.latn)))/1e-3
@@ -184,23 +319,19 @@ if latch_current > 0.01*pair_current
   echo "latch conducts at the noise bias point"
   let noise_valid = 0
 end
+if pair_current < 1e-6
+  echo "input pair off at the noise bias point"
+  let noise_valid = 0
+end
 set noise_valid = "$&noise_valid"
 
 * An integrator with window T has a noise bandwidth of 1/(2T).
-* The last argument keeps each device's share, which the resistor check reads.
+* The last argument keeps each device's share for the pair figure.
 noise v(sensep, sensen) vprobe dec 20 10k $bandwidth 1
 let noise_result = inoise_total*1e6
 let pair_share = sqrt(inoise_total.m.xdut.xmip.msky130_fd_pr__pfet_01v8_lvt^2 + inoise_total.m.xdut.xmin.msky130_fd_pr__pfet_01v8_lvt^2)*1e6
-let array_share = 0
-let array_share = sqrt(inoise_total_r.xrp.x0.rbody^2 + inoise_total_r.xrn.x0.rbody^2)*1e6
-echo "input pair $&pair_share uV rms, array resistors $&array_share uV rms"
+echo "input pair $&pair_share uV rms of $&noise_result uV rms"
 let noise_valid = $noise_valid
-
-* Each array side should add close to kT/C of its 2.7 pF (about 39 uV), so a silent poly model shows here.
-if array_share < 20
-  echo "array resistors are silent in .noise"
-  let noise_valid = 0
-end
 
 * A failed check prints no figure and voids the run through the failed measure.
 if noise_valid

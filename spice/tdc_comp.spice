@@ -6,26 +6,37 @@
 XMCP clkb CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* tail switch, sized to leave the input pair in control of the current
-XMT tail clkb VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail switch, opened again by the decision
+* The series device cuts the tail supply once either output has flipped, so the pair does not
+* fill its channel at full gate drive after the decision. This roughly halves the power. The
+* tail capacitance then holds the winning latch node at about 1.3 V until reset, well above
+* the threshold of the first output inverter. Two 8 um devices keep the pair overdrive low for
+* gain over the latch PMOS and still decide within 3.5 ns at ss with the inputs at 0.65 V.
+XMTS tailtop any VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT tail clkb tailtop VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair, 33 um2 each
-* The lvt pair alone gives 2.7 mV offset sigma here. Its channel charge sets most of the power,
-* so area was moved from the pair to the latch PMOS to keep the power where it was.
-* Low-Vt devices because the standard pfet is near cutoff at ss, -40 C, 1.62 V with the inputs at 0.65 V.
-XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* input pair, 99 um2 each
+* Low-Vt devices because the standard pfet is near cutoff at ss, -40 C, 1.62 V with the inputs
+* at 0.65 V. Their mismatch coefficient is twice the standard one, so the area is set by offset
+* and gives about 1.5 mV of pair offset sigma.
+XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
 
 * cross-coupled latch
-* The latch PMOS threshold reaches the input at about 0.25, and at 4 um it gave more offset
-* than the pair, so it is 10 um wide. The NMOS share is under 0.5 mV at 1 um.
+* The latch PMOS threshold reaches the input divided by about 6 at 0.3 V and by 5 at 0.1 V,
+* so it is 20 um wide. A longer channel weakens the latch and raises that share instead.
+* The NMOS share is under 0.3 mV at 1 um.
 * Low-Vt PMOS to keep Vtn + |Vtp| well below 1.62 V at ss, -40 C, where the standard pair stalls the latch.
-XMLPP latn latp dp VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLPN latp latn dn VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLPP latn latp dp VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLPN latp latn dn VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMLNP latn latp VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLNN latp latn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset to VSS while CLKC is low
+* The tail is pulled down with the drains, so the pair is off at the same levels after every
+* reset and returns the same gate charge to the floating plates whatever the last decision was.
+* At 2 um the tail is within 0.1% of VSS after 2.5 ns of reset at ss.
+XMRT tail clkb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRLP latp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRLN latn clkb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRDP dp clkb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,5 +7,10 @@ reset devices' junctions clamp them. This costs decision time, and the channel c
 from VDD each decision is most of the comparator's power (121 uW at 90 M decisions/s at
 tt, against a plan of 60 uW).
 
-Not fixed yet. Offset storage during reset or a charge-limited tail would let the pair
-shrink. The power row is still met by the whole converter.
+Partly fixed. After the decision the tail kept the pair at full gate drive with its drains
+at VDD, so the channel filled completely every clock phase. A second tail device, gated by
+the decided outputs, now cuts the tail supply once either output has flipped. With a
+66 um2 pair this took the comparator from 182 uW to 102 uW at tt (scratch runs of the
+comparator bench, schematic, no mismatch). The pair was then enlarged to 99 um2 for offset,
+and the comparator draws 127 uW at tt, still twice the plan. The drains now average -0.08 V
+during integration at tt.
