@@ -21,8 +21,8 @@ XDRV dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 * Stand-in for the comparator input: the PMOS input pair of a StrongARM as it
 * starts to evaluate, sources tied to VDD as with the tail switch closed, drains at
 * VSS where the reset left them, bulk on VDD.
-XMIP 0 topp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMIN 0 topn vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMIP 0 topp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XMIN 0 topn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
 
 * top-plate reset, released at 4 ns
 VRST rst 0 PWL(0 {vdd} 4n {vdd} 4.05n 0)

@@ -133,6 +133,73 @@ Findings of the second review
        runs on it. The ripple bench puts its first ripple edge on the first START.
      - ``ripple`` at slow and fast
 
+Findings on the first cut
+-------------------------
+
+The first cut (every block as transistors, the controller as synthesised cells) was read in
+the same way, with its netlists, the waveforms of a clean-clone sign-off run and short runs
+of single blocks and cut-down decks. Five serious faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Slow corner, fine range. RSTTOP came from a minimum cell inside a window one
+       delay cell long, and the bottom plates fell at the same instant, so the plates kept
+       28 to 43 mV into the next sample. That sample read two codes low in both ranges.
+     - serious
+     - The end phase runs on three delay cells: the bottom plates return with ENDIN, RSTTOP
+       rises one cell later (ENDA) and holds for two cells (until ENDD), and ARM rises
+       last. ``tdc_rcsw`` drives the reset switches from its own inverter chain and has
+       dummy switches for the charge they release.
+     - ``plate_residue`` rows (fine, coarse, ripple; at most 0.5 mV 1 ns before each
+       sample, each plate and between them), ``edges`` case 9 (the first delay again right
+       after a RST_N pulse reads the same code), linearity and ripple rows at slow
+   * - C2
+     - Slow corner. The fine switch (60 um pfet_01v8, gate drive VREF) saturated, so tau
+       grew 1.66 times from tt instead of 1.34 and +-0.95 ns used only +-51 codes.
+     - serious
+     - Low-threshold switches at L 0.35 um (180 um fine, 40 um coarse) that stay linear
+       at every corner, stronger gate drivers, resistors re-sized so that +-1 ns at the
+       fast corner reads within 1 to 254 in both ranges, and map constants derived again.
+     - ``frontend`` bench at every corner (tau, t_rst, M, fit residual, mapped error);
+       linearity rows
+   * - C3
+     - Typical corner, -0.95 ns. The comparator's tail floated in reset, so the charge its
+       pair returned to the floating plates depended on history, and one decision 1.5 mV
+       from its threshold moved the endpoint code and the fit by 0.7 LSB.
+     - serious
+     - The tail is pulled to VSS with the drains in reset. Offset and kickback are
+       measured from floating 2.7 pF plates at common modes from 0.1 to 0.6 V.
+     - ``comparator`` bench (kickback figures, ``comparator_offset`` over 30 seeds); the
+       fine endpoint at tt
+   * - C4
+     - Mismatch seed 5 read 104 where 121 was due. The output register loaded on ENDD, the
+       edge that also ended busy and cleared the code register, and the simulator's step
+       decided the race.
+     - serious
+     - The code register is never cleared, each bit being written by its own decision
+       before anything reads it. The result is loaded on ENDA, one cell before busy falls,
+       and ENDA, ENDD and VALID reach the controller through clock buffers.
+     - ``dout_decisions`` rows (fine, coarse, five seeds): conversions whose DOUT differs
+       from the decisions read at each rising VALID; one fine run at tt with a 20 ps
+       maximum step
+   * - C5
+     - The kit's cell netlists carry no junction areas, and minimum cells drove analog
+       nets (RSTTOP from o21ai_0, CLKC from nor4_1, P and N plate controls from different
+       cells).
+     - serious
+     - Every controller output into an analog block goes through a buffer sized for its
+       load, the same cell for P and N, in the top level. ``tools/cells.py`` writes the
+       controller's cells with junction areas by rule at build time.
+     - ``speed``, ``fine`` at slow and the residue rows, all on the annotated cells
+
 Status of the covers
 --------------------
 
