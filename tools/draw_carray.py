@@ -18,6 +18,7 @@ CELL = "tdc_carray"
 # GDS layers, from the calma lines of the kit's Magic tech file
 MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, VIA4, MET5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
+TAP, PSDM, LICON, LI, MCON = (65, 44), (94, 20), (66, 44), (67, 20), (67, 44)
 CAPM = (89, 44)
 TEXT = {MET2: (69, 5), MET4: (71, 5), MET5: (72, 5)}
 
@@ -48,6 +49,14 @@ TRUNK_PITCH = 0.8
 # Trunks sit a side halo beyond the last row of units, so that the end rows see no more
 # wiring than the others.
 TRUNK_DROP = 8.5
+
+# Substrate ring, um
+RING_GAP = 1.0
+RING_WIDTH = 0.41  # 0.12 of tap, li and met1 each side of a contact (licon.7)
+IMPLANT = 0.125  # psdm beyond tap
+CONTACT = 0.17  # licon and mcon, exact
+CONTACT_PITCH = 1.0
+GRID = 0.005
 
 
 # Counts
@@ -284,6 +293,54 @@ def bottom_plates(cell, units):
         label(cell, net, MET2, start + 0.3, centre[net])
 
 
+def substrate_ring(cell):
+    """P+ tap ring around everything drawn, with li and met1 over it, on the VSS trunk at both ends.
+
+    Without a tap Magic gives the substrate a floating node of its own, and every shape's
+    capacitance to ground lands there instead of on VSS.
+    """
+    if cell.bounding_box() is None:
+        raise ValueError("nothing drawn to put a substrate ring around")
+    (left, bottom), (right, top) = cell.bounding_box()
+    x0, y0 = snap(left - RING_GAP - RING_WIDTH), snap(bottom - RING_GAP - RING_WIDTH)
+    x1, y1 = snap(right + RING_GAP + RING_WIDTH), snap(top + RING_GAP + RING_WIDTH)
+    for layer in (TAP, LI, MET1):
+        ring(cell, layer, x0, y0, x1, y1, 0.0)
+    ring(cell, PSDM, x0, y0, x1, y1, IMPLANT)
+
+    # contacts along each side, clear of the corners
+    half = RING_WIDTH / 2
+    for start, end, fixed, vertical in ((x0, x1, y0 + half, False), (x0, x1, y1 - half, False),
+                                        (y0, y1, x0 + half, True), (y0, y1, x1 - half, True)):
+        first = start + RING_WIDTH + CONTACT_PITCH / 2
+        count = int((end - RING_WIDTH - first) / CONTACT_PITCH)
+        for index in range(count):
+            along = snap(first + index * CONTACT_PITCH)
+            for layer, offset in ((LICON, 0.0), (MCON, CONTACT_PITCH / 2)):
+                x, y = (fixed, along + offset) if vertical else (along + offset, fixed)
+                box(cell, layer, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
+    # VSS trunk out to the ring, since the trunks end at the array's sides
+    trunk = -TRUNK_DROP
+    box(cell, MET2, x0, trunk - TRUNK_WIDTH / 2, left + 0.5, trunk + TRUNK_WIDTH / 2)
+    box(cell, MET2, right - 0.5, trunk - TRUNK_WIDTH / 2, x1, trunk + TRUNK_WIDTH / 2)
+    via1(cell, x0 + half, trunk)
+    via1(cell, x1 - half, trunk)
+
+
+def ring(cell, layer, x0, y0, x1, y1, grow):
+    width = RING_WIDTH + 2 * grow
+    x0, y0, x1, y1 = x0 - grow, y0 - grow, x1 + grow, y1 + grow
+    box(cell, layer, x0, y0, x1, y0 + width)
+    box(cell, layer, x0, y1 - width, x1, y1)
+    box(cell, layer, x0, y0, x0 + width, y1)
+    box(cell, layer, x1 - width, y0, x1, y1)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
 def via1(cell, x, y):
     box(cell, VIA1, x - VIA1_CUT / 2, y - VIA1_CUT / 2, x + VIA1_CUT / 2, y + VIA1_CUT / 2)
 
@@ -301,6 +358,7 @@ def build():
     top_vias(cell, units)
     top_plates(cell, units)
     bottom_plates(cell, units)
+    substrate_ring(cell)
     return library
 
 
