@@ -8,55 +8,55 @@ The codes are mapped back to time downstream of the converter with
    \Delta\hat t / \tau = -\operatorname{sign}(c)\,\ln(1 - |c|/M), \qquad c = \text{code} - 127.5,
    \qquad M = (C_T/C_u)\, e^{-t_{rst}/\tau}
 
-and the endpoint fit removes tau, which only scales. M moves with t_rst/tau over the corners,
-so each range gets one fixed constant, taken between its typical and slow values. The
-constants live in ``tdc/mapping.py``:
+and the endpoint fit removes tau, which only scales. M moves with t_rst/tau and with C_T/C_u
+over the corners, so each range gets one fixed constant, taken midway between its typical
+and slow values. The constants live in ``tdc/mapping.py``.
+
+The values come from the ``frontend`` bench, which runs the PFD, the switches and
+resistors, the extracted array, the drivers and the comparator (held in reset) as the load,
+and fits a single exponential to the plate difference over the 16 delays of each range
+(``signoff sim signoff/tdc.toml frontend --corner tt|slow|fast --samples 0``, seed 1,
+schematic with the extracted array):
 
 .. list-table::
    :header-rows: 1
 
-   * - Range
-     - C_T/C_u
-     - t_rst
-     - tau, tt and slow
-     - M at tt
-     - M at slow
-     - Constant
-   * - fine
-     - 297
-     - 0.26 ns (tt), about 0.4 ns (slow)
-     - 2.5 ns, 3.4 ns
-     - 268
-     - 264
-     - 267
-   * - coarse
-     - 297
-     - as fine
-     - 10 ns, 13.4 ns
-     - 289
-     - 288
-     - 289
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - tau, fine / coarse (ns)
+     - 2.27 / 10.83
+     - 2.72 / 14.15
+     - 1.73 / 8.23
+   * - t_rst, fine / coarse (ps, tau ln(VREF/A))
+     - 397 / 461
+     - 700 / 628
+     - 337 / 417
+   * - C_T/C_u, measured
+     - 330
+     - 324
+     - 337
+   * - M, fine / coarse
+     - 277.0 / 315.7
+     - 250.4 / 309.5
+     - 277.7 / 320.1
+   * - codes at +-full scale, fine / coarse
+     - 98.8 / 97.5
+     - 77.1 / 76.2
+     - 122.0 / 123.2
 
-Where the numbers come from:
+The constants are 264 (fine) and 313 (coarse). With them the error of the 16 delays after
+the map and an endpoint fit, before quantization, is 0.74, 0.70 and 0.91 LSB (fine) and 0.08,
+0.23 and 0.23 LSB (coarse) at tt, slow and fast.
 
-- C_T/C_u is the design value of the array (``tools/gen_carray.py``), which sets the ballast
-  for about 0.2 pF of top-plate parasitics. The dac bench, which has the comparator input as
-  load but not the switches and resistors, measures 288 at tt and 285 at slow (schematic).
-- t_rst at tt (0.26 ns) is the time from DN rising to UP falling in a scratch run of
-  ``tdc_pfd`` and ``tdc_rcsw`` with 2.7 pF on each plate (schematic). The slow value is an
-  estimate from the slower gates and was not simulated on its own.
-- tau is the design value at tt and the plan's corner factor (1.34) at slow.
+The fine M drifts by 10% over the corners, more than the plan's 2%, because t_rst is 2 to
+4 times the plan's 70 to 150 ps. It is set by the PFD's own reset pulse (246 ps at tt): a
+switch that is opened sooner is not fully on when the lagging edge is late, and the step in
+the returned channel charge costs more than the drift (see the failure note on the lagging
+gate). C_T/C_u also moves from 324 to 337, because the comparator's input and the wiring do
+not follow the MIM corner.
 
-Checks on the whole converter (schematic, ``signoff sim signoff/tdc.toml BENCH --corner C
---samples 0`` on the revision before the PFD keepers):
-
-- coarse at tt gives its smallest endpoint error at M = 289 among 270, 280, 289 and 300.
-- fine at slow uses only codes 77 to 178 for +-0.95 ns (77 to 179 in the clean-clone
-  sign-off run of commit 0c2db82). The time constant there is about 1.7
-  times the typical one, not 1.34, so the slow M is lower than the table says. With so few
-  codes the fine-range error at slow is set by quantization, and no choice of M between 200
-  and 290 brings it under 2.4 LSB.
-
-A fit of M and tau together to 16 codes of one run does not work: over +-0.95 ns the curve
-bends too little, and M and tau trade against each other by about +-30 within the
-quantization. M therefore comes from the block values above, not from a fit.
+A fit of M and tau together to the 16 codes of one whole-converter run does not work: over
++-0.95 ns the curve bends too little, and M and tau trade against each other by about +-30
+within the quantization. M therefore comes from the block runs, not from a fit.

@@ -16,15 +16,12 @@ XDACDRV RP6 RP5 RP4 RP3 RP2 RP1 RP0 RN6 RN5 RN4 RN3 RN2 RN1 RN0
 XCOMP TOPP TOPN CLKC OUTP OUTN VALID VDD VSS tdc_comp
 XDCLK VALID DLY VDD VSS tdc_dcell
 
-* lone-edge time-out, three cells from PH
-XDTO1 PH TO1 VDD VSS tdc_dcell
-XDTO2 TO1 TO2 VDD VSS tdc_dcell
-XDTO3 TO2 TIMEOUT VDD VSS tdc_dcell
+* lone-edge time-out, three periods from PH
+XDTO PH TIMEOUT VDD VSS tdc_dcell periods=3
 
-* end phase, three cells: plates return, then two periods of top-plate reset
+* end phase: plates return, then two periods of top-plate reset
 XDEND1 ENDIN ENDA VDD VSS tdc_dcell
-XDEND2 ENDA ENDB VDD VSS tdc_dcell
-XDEND3 ENDB ENDD VDD VSS tdc_dcell
+XDEND2 ENDA ENDD VDD VSS tdc_dcell periods=2
 
 * controller
 XCTRL RST_N RANGE SAMPLED TIMEOUT UP VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDINC RSTTOPC RANGEQC
@@ -36,21 +33,21 @@ XCTRL RST_N RANGE SAMPLED TIMEOUT UP VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDI
 * that many pins, and a slow edge across them lets the simulator's step decide races.
 XKVALID VALID VSS VSS VDD VDD VALIDK tdc_hd__clkbuf_4
 XKENDA ENDA VSS VSS VDD VDD ENDAK tdc_hd__clkbuf_4
-XKENDD ENDD VSS VSS VDD VDD ENDDK tdc_hd__clkbuf_4
+XKENDD ENDD VSS VSS VDD VDD ENDDK tdc_hd__clkbuf_2
 
 * controller outputs into the analog blocks
 * One cell for P and N, so both sides of the DAC switch with the same delay.
 XBARM ARMC VSS VSS VDD VDD ARM tdc_hd__buf_2
 XBCLKC CLKCC VSS VSS VDD VDD CLKC tdc_hd__buf_2
 XBENDIN ENDINC VSS VSS VDD VDD ENDIN tdc_hd__buf_1
-XBRSTTOP RSTTOPC VSS VSS VDD VDD RSTTOP tdc_hd__buf_2
-XBRANGEQ RANGEQC VSS VSS VDD VDD RANGE_Q tdc_hd__buf_2
+XBRSTTOP RSTTOPC VSS VSS VDD VDD RSTTOP tdc_hd__buf_1
+XBRANGEQ RANGEQC VSS VSS VDD VDD RANGE_Q tdc_hd__buf_1
 XBRP6 RPC6 VSS VSS VDD VDD RP6 tdc_hd__buf_4  $ bit 6 driver input, about 25 fF
 XBRN6 RNC6 VSS VSS VDD VDD RN6 tdc_hd__buf_4
 XBRP5 RPC5 VSS VSS VDD VDD RP5 tdc_hd__buf_2
 XBRN5 RNC5 VSS VSS VDD VDD RN5 tdc_hd__buf_2
-XBRP4 RPC4 VSS VSS VDD VDD RP4 tdc_hd__buf_2
-XBRN4 RNC4 VSS VSS VDD VDD RN4 tdc_hd__buf_2
+XBRP4 RPC4 VSS VSS VDD VDD RP4 tdc_hd__buf_1
+XBRN4 RNC4 VSS VSS VDD VDD RN4 tdc_hd__buf_1
 XBRP3 RPC3 VSS VSS VDD VDD RP3 tdc_hd__buf_1
 XBRN3 RNC3 VSS VSS VDD VDD RN3 tdc_hd__buf_1
 XBRP2 RPC2 VSS VSS VDD VDD RP2 tdc_hd__buf_1
@@ -77,7 +74,6 @@ CWOUTP OUTP VSS 5f
 CWDLY DLY VSS 5f
 CWENDIN ENDIN VSS 5f
 CWENDA ENDA VSS 5f
-CWENDB ENDB VSS 5f
 CWENDD ENDD VSS 5f
 
 .ends tdc

@@ -1,6 +1,6 @@
 * tdc_dcell: current-starved delay cell with its own beta-multiplier bias
 
-.subckt tdc_dcell IN OUT VDD VSS
+.subckt tdc_dcell IN OUT VDD VSS periods=1
 
 * beta multiplier
 XMN1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ unit device, 1.1 uA at tt in moderate inversion
@@ -31,7 +31,9 @@ XMI1 src vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMI2 src vbp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second unit
 XMSW x inb src VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drain-side switch, so src stays at VDD and never kicks vbp
 XMRS x inb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears x as soon as IN falls
-XMC VSS x VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88  $ 2.7 fF gate trims t_d to 2.6 ns at tt
+* The trim gate sets t_d. Its width grows by 2.55 um for each period beyond the first, so a
+* two- or three-period cell is 2.15 or 3.2 times one period at tt and at ff, with one bias.
+XMC VSS x VSS VSS sky130_fd_pr__nfet_01v8 W={0.65+2.55*(periods-1)} L=0.5 ad={0.29*(0.65+2.55*(periods-1))} as={0.29*(0.65+2.55*(periods-1))} pd={2*(0.94+2.55*(periods-1))} ps={2*(0.94+2.55*(periods-1))}  $ 2.7 fF gate trims t_d to 2.6 ns at tt
 
 * detector
 * The ratio puts the trip near VDD - |Vtp|. That swing grows with VDD and with
