@@ -8,19 +8,21 @@ XMCN clkb CLKC VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd
 
 * tail switch, opened again by the decision
 * The series device cuts the tail supply once either output has flipped, so the pair does not
-* fill its channel at full gate drive after the decision. This roughly halves the power. The
-* tail capacitance then holds the winning latch node at about 1.3 V until reset, well above
-* the threshold of the first output inverter. Two 8 um devices keep the pair overdrive low for
-* gain over the latch PMOS and still decide within 3.5 ns at ss with the inputs at 0.65 V.
-XMTS tailtop any VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT tail clkb tailtop VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fill its channel at full gate drive after the decision. The tail capacitance then holds the
+* winning latch node at about 1.3 V until reset, well above the threshold of the first output
+* inverter. The tail current sets the pair overdrive and so most of the charge drawn per
+* decision. At 6 um the ss decision with the inputs at 0.65 V still comes within 3.5 ns; 5 um
+* misses it.
+XMTS tailtop any VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMT tail clkb tailtop VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* input pair, 99 um2 each
+* input pair, 66 um2 each
 * Low-Vt devices because the standard pfet is near cutoff at ss, -40 C, 1.62 V with the inputs
-* at 0.65 V. Their mismatch coefficient is twice the standard one, so the area is set by offset
-* and gives about 1.5 mV of pair offset sigma.
-XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
-XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
+* at 0.65 V. Their mismatch coefficient is twice the standard one, so the area is set by offset.
+* The channel is 1 um rather than 1.5 um for the same area, because the wider pair integrates
+* faster at a lower overdrive and lets the tail be smaller.
+XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
 
 * cross-coupled latch
 * The latch PMOS threshold reaches the input divided by about 6 at 0.3 V and by 5 at 0.1 V,

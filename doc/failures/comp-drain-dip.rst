@@ -12,5 +12,7 @@ at VDD, so the channel filled completely every clock phase. A second tail device
 the decided outputs, now cuts the tail supply once either output has flipped. With a
 66 um2 pair this took the comparator from 182 uW to 102 uW at tt (scratch runs of the
 comparator bench, schematic, no mismatch). The pair was then enlarged to 99 um2 for offset,
-and the comparator draws 127 uW at tt, still twice the plan. The drains now average -0.08 V
-during integration at tt.
+and the comparator drew 127 uW at tt, still twice the plan. With the pair at 66 x 1 um and
+a 6 um tail it draws 100 uW at tt, 71 uW at slow and 221 uW at fast, and the drains average
+0.1 V during integration at tt (``signoff sim signoff/tdc.toml comparator --samples 0`` at
+each corner, schematic).
