@@ -32,7 +32,7 @@ XCTRL RST_N RANGE SAMPLED TIMEOUT UP VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDI
 * VALID clocks sixteen registers and ENDA eleven; the cells' own outputs are too weak for
 * that many pins, and a slow edge across them lets the simulator's step decide races.
 XKVALID VALID VSS VSS VDD VDD VALIDK tdc_hd__clkbuf_4
-XKENDA ENDA VSS VSS VDD VDD ENDAK tdc_hd__clkbuf_4
+XKENDA ENDA VSS VSS VDD VDD ENDAK tdc_hd__clkbuf_2
 XKENDD ENDD VSS VSS VDD VDD ENDDK tdc_hd__clkbuf_2
 
 * controller outputs into the analog blocks
@@ -42,8 +42,8 @@ XBCLKC CLKCC VSS VSS VDD VDD CLKC tdc_hd__buf_2
 XBENDIN ENDINC VSS VSS VDD VDD ENDIN tdc_hd__buf_1
 XBRSTTOP RSTTOPC VSS VSS VDD VDD RSTTOP tdc_hd__buf_1
 XBRANGEQ RANGEQC VSS VSS VDD VDD RANGE_Q tdc_hd__buf_1
-XBRP6 RPC6 VSS VSS VDD VDD RP6 tdc_hd__buf_4  $ bit 6 driver input, about 25 fF
-XBRN6 RNC6 VSS VSS VDD VDD RN6 tdc_hd__buf_4
+XBRP6 RPC6 VSS VSS VDD VDD RP6 tdc_hd__buf_2  $ bit 6 driver input, about 25 fF
+XBRN6 RNC6 VSS VSS VDD VDD RN6 tdc_hd__buf_2
 XBRP5 RPC5 VSS VSS VDD VDD RP5 tdc_hd__buf_2
 XBRN5 RNC5 VSS VSS VDD VDD RN5 tdc_hd__buf_2
 XBRP4 RPC4 VSS VSS VDD VDD RP4 tdc_hd__buf_1
