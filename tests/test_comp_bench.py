@@ -17,7 +17,6 @@ STEP_S = 35e-9
 COMMON_MODES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 RISING_NA = (100, 200, 300, 400, 500, 600)
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def figure_name(common):
@@ -35,6 +34,8 @@ def leak(name, plate, currents_na):
 
 def run_deck(tmp, name, edits, netlist=ROOT / "spice" / "tdc_comp.spice"):
     """Run the comparator bench with text edits and return its figures and log."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the comparator bench cannot run")
     text = DECK.read_text().replace("spice/tdc_comp.spice", str(netlist))
     for old, new in edits:
         assert old in text, old
