@@ -2,10 +2,13 @@
 
 .subckt tdc_pfd START STOP ARM UP DN PH SAMPLED VDDF VDD VSS
 
-* supply filter, about 700 ohm and 30 pF (tau near 20 ns)
-* Two strips in parallel keep the drop under 10 mV at the average PFD and steering current.
-XRF1 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=23  $ 1.4 kohm strip, two give 700 ohm
-XRF2 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=23  $ second strip
+* supply filter, about 260 ohm and 30 pF (tau near 8 ns)
+* The switch drivers now draw about 2 pC from VDDF a sample. Through 700 ohm that set a drop
+* of about 20 mV that the first sample after power-up did not see, and a ringing STOP moved
+* the sample by 3 codes at slow, so the filter is shorter. It still takes the package ring
+* at 503 MHz down about 24 times.
+XRF1 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=7  $ 0.52 kohm strip, two give 260 ohm
+XRF2 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=7  $ second strip
 XCF1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 16 x 1.9 pF MIM, no channel resistance
 XCF2 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCF3 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30

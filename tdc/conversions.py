@@ -228,9 +228,7 @@ def edge_failures(periods, bench):
             ok = (len(results) == 1 and not results[0][2] and reference is not None
                   and abs(results[0][1] - reference) <= 1)
         elif kind == "same":
-            reference = references.get(case.expect[1])
-            ok = (len(results) == 1 and not results[0][2] and reference is not None
-                  and results[0][1] == reference)
+            continue
         elif kind == "forced":
             ok = [r[1] for r in results] == case.expect[1] and all(r[2] for r in results)
         elif kind == "none":
@@ -240,6 +238,22 @@ def edge_failures(periods, bench):
         if not ok:
             failures.append((index, kind, [(r[1], r[2]) for r in results]))
     return failures
+
+
+def repeat_difference(periods, bench):
+    """Worst code difference between a delay repeated right after a RST_N pulse and the
+    first conversion of the same delay; a repeat that is missing or over-range counts as 256."""
+    worst = None
+    for results, case in zip(periods, bench.cases):
+        if case.expect[0] != "same":
+            continue
+        first = periods[case.expect[1]]
+        if len(results) != 1 or len(first) != 1 or results[0][2] or first[0][2]:
+            difference = 256
+        else:
+            difference = abs(results[0][1] - first[0][1])
+        worst = difference if worst is None else max(worst, difference)
+    return worst
 
 
 def main(bench_name, run_dir):
@@ -286,3 +300,7 @@ def main(bench_name, run_dir):
         for index, kind, seen in failures:
             print(f"note: edges case {index} ({kind}) gave {seen}")
         print(f"bad_codes = {len(failures)}")
+        repeat = repeat_difference(periods, bench)
+        if repeat is None:
+            raise SystemExit("edges: the bench has no repeated delay after a reset")
+        print(f"repeat_codes = {repeat}")

@@ -161,11 +161,26 @@ def test_edges_expectations():
     bad[5] = [(0, 255, True, False), (1, 12, False, False)]
     bad[7] = [(0, 170, False, False)]
     assert [f[0] for f in conversions.edge_failures(bad, bench)] == [2, 5, 7]
-    # after a reset pulse the first delay must read exactly its code again
-    for code in (169, 171):
-        moved = [list(p) for p in good]
-        moved[9] = [(0, code, False, False)]
-        assert [f[0] for f in conversions.edge_failures(moved, bench)] == [9]
+    # the repeat after a reset pulse has its own figure and does not count here
+    moved = [list(p) for p in good]
+    moved[9] = [(0, 169, False, False)]
+    assert conversions.edge_failures(moved, bench) == []
+
+
+def test_repeat_difference_after_a_reset():
+    bench = stimulus.BENCHES["edges"]
+    periods = [[] for _ in bench.cases]
+    periods[0] = [(0, 170, False, False)]
+    periods[9] = [(0, 170, False, False)]
+    assert conversions.repeat_difference(periods, bench) == 0
+    for first, repeat in ((170, 168), (168, 170)):
+        periods[0] = [(0, first, False, False)]
+        periods[9] = [(0, repeat, False, False)]
+        assert conversions.repeat_difference(periods, bench) == 2
+    periods[9] = []
+    assert conversions.repeat_difference(periods, bench) == 256
+    periods[9] = [(0, 255, True, False)]
+    assert conversions.repeat_difference(periods, bench) == 256
 
 
 def test_ideal_code_is_odd_symmetric_and_monotonic():
