@@ -25,3 +25,18 @@ then give a median worst error of 1.46 LSB.
    negative half and positive on the positive half: a step at zero delay of about 1.2
    codes a side. No single map constant between 240 and 290 brings the slow row under
    1.9 LSB with these codes.
+
+ripple at slow
+--------------
+
+1. First cut. Spread 3 codes at slow (154 to 157), 0 at fast (clean-clone sign-off run of
+   commit 0c2db82).
+2. The driven top-plate reset (C1) and the filtered supply for the range steering. Spread 2
+   at slow, 169 to 171 (``signoff sim signoff/tdc.toml ripple --corner slow --samples 0``,
+   1 ns maximum step, on the revision of the afternoon's first integration). The same deck
+   with the ripple source set to zero also reads 169 to 171, and so do four copies that put
+   the ripple on the supply of one block alone (the PFD, the comparator, the controller with
+   its buffers and drivers, or the delay cells) and a clean package on the rest. The spread
+   left is therefore a sample-to-sample variation of one code at slow that the ripple does
+   not cause. The same variation shows in the edges bench, where the first 0.5 ns sample and
+   its repeat after a RST_N pulse differ by one code at tt and at slow.

@@ -82,3 +82,25 @@ Looser tolerances break the conversion outright, so they are not used. ``bypass`
 ``trtol=10`` move codes by one on the first cut, where decisions within a few mV of the
 threshold depended on history in the comparator (C3 in the design review). Times in this
 table carry about 15% of noise from other runs on the machine.
+
+Maximum step
+------------
+
+The whole-converter decks ran at a 1 ns maximum step. The plate residue that the benches now
+print turned out to depend on it: the charge that the reset switches leave on the floating
+plates when RSTTOP falls is resolved by the step, and at 1 ns the residue carried up to
+0.9 mV of error (crossed-corner runs). On the speed deck at fast (three conversions, same
+revision, plain ngspice with ``rusage``), a 100 ps maximum step took 18,273 iterations and
+288 s of CPU against 16,003 and 247 s at 1 ns, and read a residue of 0.017 mV against
+0.643 mV, with the same codes. The decks run at 100 ps, for 17% more time.
+
+What a run costs now
+--------------------
+
+The review fixes added buffers, junction areas and stronger drivers, and took away three
+delay cells. The fine bench at tt took 17 min 46 s of CPU at a 1 ns step on the revision
+with four delay cells, against 15 min 33 s for the first cut, so the plan's 6 minutes is not
+reached. The controller's standard cells set the cost of each Newton iteration, and no
+simulator option that keeps the codes cuts the number of iterations by more than a few
+percent. Reaching 6 minutes would take a controller with far fewer transistors, which the
+specification's choice of synthesised sky130_fd_sc_hd cells does not leave.

@@ -10,7 +10,7 @@ import os
 import numpy as np
 
 from tdc import stimulus
-from tdc.mapping import MAP_CONSTANT, ideal_code, inverse_map
+from tdc.mapping import MAP_CONSTANT, endpoint_fit, ideal_code, inverse_map
 
 # A conversion that never came has no error to report. It is counted as this many LSB,
 # so the linearity row fails and says why.
@@ -118,13 +118,7 @@ def bad_codes(periods, delays):
 def endpoint_errors(codes, delays, constant, lsb):
     """Error of each delay in LSB after the inverse map and a gain and offset fit
     through the first and last points."""
-    estimate = np.array([inverse_map(code, constant) for code in codes])
-    delays = np.asarray(delays, dtype=float)
-    if len(estimate) < 2 or estimate[-1] == estimate[0]:
-        raise ValueError("endpoint fit needs two distinct end codes")
-    gain = (delays[-1] - delays[0]) / (estimate[-1] - estimate[0])
-    offset = delays[0] - gain * estimate[0]
-    return (gain * estimate + offset - delays) / lsb
+    return endpoint_fit([inverse_map(code, constant) for code in codes], delays, lsb)
 
 
 def worst_error(periods, delays, range_name):

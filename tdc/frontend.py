@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from tdc import mapping
 from tdc.mapping import MAP_CONSTANT
 
 SAMPLES_FILE = "frontend_samples.txt"
@@ -133,21 +134,20 @@ def lsb_volts(samples):
 
 
 def continuous_inverse(centred, constant):
-    """dt/tau for an unquantized code centred on mid-scale; mapping.inverse_map for any real code."""
-    if abs(centred) >= constant:
-        raise FrontendError(f"code {centred:+.2f} from mid-scale lies beyond the map constant {constant}")
-    return -math.copysign(1.0, centred) * math.log(1.0 - abs(centred) / constant)
+    """dt/tau for an unquantized code centred on mid-scale."""
+    try:
+        return mapping.map_centred(centred, constant)
+    except ValueError as error:
+        raise FrontendError(str(error)) from None
 
 
 def map_errors(delays, centred_codes, constant, lsb_time):
     """Error of each delay in LSB after the inverse map and an endpoint fit for gain and offset."""
-    estimate = np.array([continuous_inverse(code, constant) for code in centred_codes])
-    delays = np.asarray(delays, dtype=float)
-    if estimate[-1] == estimate[0]:
-        raise FrontendError("the endpoint fit needs two distinct end codes")
-    gain = (delays[-1] - delays[0]) / (estimate[-1] - estimate[0])
-    offset = delays[0] - gain * estimate[0]
-    return (gain * estimate + offset - delays) / lsb_time
+    estimate = [continuous_inverse(code, constant) for code in centred_codes]
+    try:
+        return mapping.endpoint_fit(estimate, delays, lsb_time)
+    except ValueError as error:
+        raise FrontendError(str(error)) from None
 
 
 def range_figures(name, samples):

@@ -6,6 +6,8 @@ with M = (C_T/C_u) e^(-t_rst/tau). The endpoint fit then removes tau, which only
 """
 import math
 
+import numpy as np
+
 # Map constants, one per range, between the typical and slow values of
 # M = (C_T/C_u) exp(-t_rst/tau). See doc/map_constant.rst for the block runs behind them.
 MAP_CONSTANT = {"fine": 264.0, "coarse": 313.0}
@@ -15,14 +17,30 @@ MAP_CONSTANT = {"fine": 264.0, "coarse": 313.0}
 TAU_TYPICAL = {"fine": 2.27e-9, "coarse": 10.8e-9}
 
 
+def map_centred(centred, constant):
+    """dt/tau for a code counted from mid-scale, quantized or not."""
+    if abs(centred) >= constant:
+        raise ValueError(f"code {centred:+.2f} from mid-scale lies beyond the map constant {constant}")
+    return -math.copysign(1.0, centred) * math.log(1.0 - abs(centred) / constant)
+
+
 def inverse_map(code, constant):
     """dt/tau for an 8-bit offset-binary code."""
     if not 0 <= code <= 255 or int(code) != code:
         raise ValueError(f"code {code} is not an 8-bit code")
-    centred = code - 127.5
-    if abs(centred) >= constant:
-        raise ValueError(f"code {code} lies beyond the map constant {constant}")
-    return -math.copysign(1.0, centred) * math.log(1.0 - abs(centred) / constant)
+    return map_centred(code - 127.5, constant)
+
+
+def endpoint_fit(estimate, delays, lsb):
+    """Error of each mapped estimate in LSB after a gain and offset fit through the first
+    and last points."""
+    estimate = np.asarray(estimate, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if len(estimate) < 2 or estimate[-1] == estimate[0]:
+        raise ValueError("endpoint fit needs two distinct end codes")
+    gain = (delays[-1] - delays[0]) / (estimate[-1] - estimate[0])
+    offset = delays[0] - gain * estimate[0]
+    return (gain * estimate + offset - delays) / lsb
 
 
 def ideal_code(delay, range_name):

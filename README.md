@@ -11,8 +11,10 @@ voltage difference. An asynchronous SAR then converts that difference with steps
 the same reference, so the result is ratiometric and spread in R or C only changes the gain.
 A fixed inverse-exponential map, applied downstream, removes the bend of the charging curve.
 
-This is a first cut: every block is a transistor circuit and the controller is synthesised to
-the PDK's standard cells, but nothing is drawn yet and the model is not written.
+Every block is a transistor circuit, the controller is synthesised to the PDK's standard
+cells and simulated as those cells with junction areas, and the capacitor array is drawn and
+signed off on its extraction. The Python model, the controller's logic bench and its
+OpenROAD flow are not written yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -22,12 +24,15 @@ the PDK's standard cells, but nothing is drawn yet and the model is not written.
          ├─ tdc_pfd ──UP/DN──▶ tdc_rcsw ──TOPP/TOPN──▶ tdc_carray ◀──BP/BN── tdc_dacdrv
  STOP  ──┘   │PH  │SAMPLED      ▲ RANGE_Q   │    RSTTOP ▲                       ▲ DP/DN
              ▼    ▼             │           ▼           │                       │
-      tdc_dcell x3 ──TIMEOUT──▶ tdc_ctrl ◀──OUTP,VALID── tdc_comp ◀──CLKC───────┤
-      (time-out)                │  ▲  ▲                                         │
-                                │  │  └── DLY ── tdc_dcell ◀── VALID            │
-                                │  └───── ENDD ─ tdc_dcell ◀── ENDIN            │
+   tdc_dcell (3) ──TIMEOUT──▶ tdc_ctrl ◀──OUTP,VALID── tdc_comp ◀──CLKC─────────┤
+                                │  ▲  ▲                                         │
+                                │  │  └── DLY ──── tdc_dcell ◀── VALID          │
+                                │  └── ENDA, ENDD ─ tdc_dcell, tdc_dcell (2) ◀── ENDIN
                                 └───────────────────────────────────────────────┘
 ```
+Every controller output that enters an analog block passes a standard-cell buffer, and
+VALID, ENDA and ENDD reach the controller through clock buffers. A number in brackets is a
+delay cell of that many periods.
 
 ## Results
 
@@ -77,7 +82,7 @@ The project needs these on the machine:
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of `rtl/tdc_ctrl.sv` to sky130_fd_sc_hd |
 | SKY130 PDK at `$PDK_ROOT` | device models and the standard cells' SPICE |
-| Python 3 with numpy and pytest | post-processing, generators and tests (`requirements.txt`) |
+| Python 3 with numpy, pytest and gdstk | post-processing, generators, the array's drawing and tests (`requirements.txt`) |
 
 ## Commands
 
@@ -88,11 +93,14 @@ The project needs these on the machine:
 | `make size` | gm/ID and delay tables for nfet_01v8 and pfet_01v8, then every device size in `spice/` |
 | `make sim BENCH=dac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run signoff/tdc.toml`, every row at every corner |
-| `make layout`, `make model`, `make dnl` | not built yet, see `signoff/pending` |
+| `make layout` | draws `tdc_carray` with `tools/draw_carray.py`, signs it off with `signoff run signoff/tdc_carray.toml` (DRC, LVS, extraction and the DAC bench on the extracted array), then runs the `dac` and `speed` benches of the converter on it at slow |
+| `make model`, `make dnl` | not built yet, see `signoff/pending` |
 
-CI (`.ci/run`) installs the Python packages, builds from source, runs `make test` and then
-`signoff run` on every configuration in `signoff/`. Rows that are not met yet stand in
-`signoff/pending` with their reasons, and CI prints that list.
+CI (`.ci/run`) installs the Python packages, builds from source (the controller netlist, its
+cells with junction areas and the array's GDS), runs `make test` and then `signoff run` on
+every configuration in `signoff/` (`tdc.toml` for the converter, `tdc_carray.toml` for the
+drawn array). Rows that are not met yet stand in `signoff/pending` with their reasons, and
+CI prints that list.
 
 ## Ports
 
@@ -111,20 +119,25 @@ CI (`.ci/run`) installs the Python packages, builds from source, runs `make test
 
 ## Testbenches
 
-| Bench | What it shows | Figures |
-|---|---|---|
-| `fine`, `coarse` | 16 delays over ±0.95 of full scale at 10 MS/s, whole converter | error_lsb, bad_codes, power_uw |
-| `speed` | later input edge to ARM, for near-zero and large delays | conv_ns |
-| `ripple` | 0.5 ns fixed, 50 mV pp 23 MHz square on VDD, first ripple edge on the first START | spread_lsb |
-| `edges` | ringing STOP, lone START, lone STOP, ±30 ns, RST_N in a sample | bad_codes |
-| `dac` | array and drivers, each bit's step on both sides | step_error_lsb |
-| `comparator` | offset from a slow ramp, decision time, .noise estimate of the integration phase | offset_mv |
-| `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns |
+Single-thread times are CPU times of one run on this machine, measured while other runs
+shared it.
 
-The whole-converter decks are written by `tools/gen_benches.py` from `tdc/stimulus.py`, and
-`tdc/conversions.py` reads their traces. The capacitor array is written by
-`tools/gen_carray.py`. Both generated outputs are committed, and `make test` checks that they
-are current.
+| Bench | What it shows | Figures | Time |
+|---|---|---|---|
+| `fine`, `coarse` | 16 delays over ±0.95 of full scale at 10 MS/s, whole converter | error_lsb, bad_codes, power_uw, residue_mv, dout_mismatch | 18 to 23 min |
+| `speed` | later input edge to ARM, for near-zero and large delays | conv_ns | 5 min |
+| `ripple` | 0.5 ns fixed, 50 mV pp 23 MHz square on VDD, first ripple edge on the first START | spread_lsb, residue_mv | 19 to 23 min |
+| `edges` | ringing STOP, lone START, lone STOP, ±30 ns, RST_N in a sample, the first delay again after a RST_N pulse | bad_codes, repeat_codes | 11 to 13 min |
+| `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range | tau, t_rst, M, fit residual and mapped error of each range, plate residue, switch share | 5 min |
+| `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 30 s |
+| `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
+| `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 10 s |
+
+The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`) are written by
+`tools/gen_benches.py` from `tdc/stimulus.py`, run at a 100 ps maximum step, and
+`tdc/conversions.py` reads their traces. The capacitor array's netlist is written by
+`tools/gen_carray.py` and its layout by `tools/draw_carray.py`. The generated netlists are
+committed, and `make test` checks that they are current.
 
 ## Documents
 
@@ -132,3 +145,8 @@ are current.
 - `doc/map_constant.rst`: how the map constant of each range was chosen.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
 - `doc/datasheet.md`: key parameters over the corners and the transfer curves.
+- `doc/simulation_cost.rst`: where a whole-converter run spends its time, and the simulator
+  options that were tried.
+- `doc/attempts.rst`: the recorded attempts on the rows still missed.
+- `doc/crossed_corners.rst`: each block's shortest bench at crossings of process, supply,
+  temperature and the passives, run once outside CI.
