@@ -199,3 +199,8 @@ same delay-cell netlist.
      - 08cd671422e9b2d68db2dfd6602e62ac
    * - benches/startup.spice
      - 7b4617dba0242fb90f1e0c7b672599cd
+
+Since these runs, the comparator's pair went to L = 1 um with a 6 um tail, the time-out and
+end chains became single delay cells of three and two periods, the PFD's supply filter went
+from 700 to 260 ohm and the whole-converter decks went to a 100 ps maximum step. None of the
+four benches was run again at these corners after those changes.

@@ -203,22 +203,22 @@ of single blocks and cut-down decks. Five serious faults were found.
 Status of the covers
 --------------------
 
-From the clean-clone sign-off run of commit 0c2db82 (schematic):
+From the clean-clone sign-off run named in the README (schematic, with the array extracted
+from its layout), and the runs the notes in ``doc/failures`` name:
 
-- D4, D6, D7, R1, R2 and R3: the edges bench gives no faulty case at tt, slow and fast.
-  On the way there the bench found two faults in the first PFD flops (a short STOP pulse cut
-  DN, and leakage at 125 C made false edges), both fixed and described in the failure notes.
-- D1 and D3: the coarse range at fast uses codes 10 to 245 for +-3.8 ns and meets its
-  linearity row (0.813 LSB), and the fine range at fast meets its row (0.963 LSB).
-- D2 and D11: the fine and coarse rows miss at slow (5.711 and 5.746 LSB). At ss and -40 C
-  the time constant is 1.7 times typical rather than the plan's 1.34, so +-0.95 ns uses only
-  +-51 codes. The fine row also misses at tt (2.094 LSB), where one code at an end point moves
-  the endpoint fit by more than 1 LSB. These rows stand on the pending list.
-- D8 and R5: the ripple row is met at fast (spread 0) and missed at slow (spread 3).
-- D9 and D10: the comparator offset sigma is 3.0 mV, twice the 1.5 mV the budget needs, and
-  linearity_mismatch is missed (three of five seeds). The input pair uses low-threshold
-  devices to work at ss and -40 C, and their mismatch coefficient is almost twice that of the
-  standard ones, so area alone cannot reach 1.5 mV at the planned power.
-- D5: RANGE is registered on ENDD and loaded asynchronously while RST_N is low. The logic
-  bench with random RANGE changes is not built yet.
-- R4: not built, it waits for the model.
+- D1 and D3: the gain is centred so that +-1 ns at the fast corner reads within 1 to 254 in
+  both ranges (122 and 123 codes from mid-scale in the frontend bench).
+- D2 and D11: at slow +-0.95 ns now uses about +-74 codes, up from +-51. The coarse row is
+  met at slow; the fine row is not, and its codes step by 13 across zero delay where their
+  neighbours step by 8 to 11. These rows stand on the pending list with their attempts.
+- D4, D6, D7, R1, R2 and R3: the edges bench's cases 0 to 8 at every corner. The repeat of
+  the first delay after a RST_N pulse (C1) has its own row and reads one code off at tt and
+  slow.
+- D8 and R5: the ripple spread at slow is the same with the ripple source at zero, so what is
+  left is a sample-to-sample variation of one code, not the supply.
+- D9 and D10: the comparator offset sigma is 1.82 mV over 30 seeds against the 1.5 mV of the
+  budget, traded for power (the comparator note on the weak tail).
+- C1: the plate residue rows; C4: the DOUT-against-decisions rows (zero at every corner and
+  seed); C2: the frontend bench; C3: the comparator bench's kickback figures (at most
+  0.02 mV); C5: every whole-converter bench runs on the annotated cells.
+- D5 and R4: the logic bench and the model are not built yet.
