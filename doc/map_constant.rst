@@ -60,3 +60,8 @@ not follow the MIM corner.
 A fit of M and tau together to the 16 codes of one whole-converter run does not work: over
 +-0.95 ns the curve bends too little, and M and tau trade against each other by about +-30
 within the quantization. M therefore comes from the block runs, not from a fit.
+
+The table was measured on the revision of the first integration. On commit afca985, after
+the comparator's pair was shortened and the PFD's filter resistor lowered, the same bench
+reads M of 273.0, 247.5 and 273.8 (fine) and 312.2, 306.5 and 315.8 (coarse) at tt, slow and
+fast, which leaves the constants where they are.

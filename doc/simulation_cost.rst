@@ -94,6 +94,33 @@ revision, plain ngspice with ``rusage``), a 100 ps maximum step took 18,273 iter
 288 s of CPU against 16,003 and 247 s at 1 ns, and read a residue of 0.017 mV against
 0.643 mV, with the same codes. The decks run at 100 ps, for 17% more time.
 
+On the fine bench the change moves some codes by one. The same commit (2f2107e) was run at
+1 ns beside the clean-clone sign-off run at 100 ps (``signoff sim signoff/tdc.toml fine
+--corner C --samples 0`` on a clone whose fine deck had its maximum step set back to 1 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes that differ (delay: 100 ps, 1 ns)
+     - error_lsb, 100 ps and 1 ns
+   * - tt
+     - -823 ps: 43, 44; -697 ps: 55, 54; -570 ps: 66, 65; +950 ps: 223, 222
+     - 1.467, 1.181
+   * - slow
+     - +443 ps: 165, 166; +823 ps: 192, 193
+     - 2.372, 2.372
+   * - fast
+     - -950 ps: 11, 10; +823 ps: 233, 232
+     - 1.502, 1.341
+
+Every difference is one code. At 1 ns the charge that the reset leaves on the plates carries
+up to 0.9 mV of step error, a quarter of an LSB on the plates, and the converter reads the
+same delay one code apart from sample to sample at slow even with identical inputs (the
+attempts note on the ripple row), so a code that sits near a decision threshold moves with
+the step. The 100 ps codes are the ones signed off. Moving an end code by one moves the
+endpoint fit, which is why the fine row at tt and fast moves by 0.16 to 0.29 LSB.
+
 What a run costs now
 --------------------
 

@@ -60,7 +60,7 @@ def plot(run_folder, label, range_name):
     error.set_xlabel("delay STOP - START (ns)")
     error.set_ylabel("error after map and endpoint fit (LSB)")
     error.grid(True, alpha=0.3)
-    figure.suptitle(f"{range_name} range, schematic, {label}", fontsize=9)
+    figure.suptitle(f"{range_name} range, schematic with the extracted array, {label}", fontsize=9)
     figure.tight_layout()
     out = os.path.join(os.path.dirname(__file__), "..", "doc", f"{range_name}_transfer.png")
     figure.savefig(out, dpi=90)

@@ -36,41 +36,46 @@ delay cell of that many periods.
 
 ## Results
 
-Figures of the whole converter are from the schematic (transistors, estimated wire loads),
-with the controller simulated as its synthesised sky130_fd_sc_hd cells. Nothing here is from
-an extracted layout or from the model, because neither exists yet.
-
-All figures come from one sign-off run, `.ci/run` on a clean clone of commit 0c2db82
-(`signoff run -j 8 signoff/tdc.toml`, 38 minutes on 8 cores), and all are schematic figures.
-Its verdict is SIGNOFF OPEN: everything that failed is on the pending list, so nothing is
+All figures come from one clean-clone run of `.ci/run` on commit 2f2107e (`signoff run -j 8
+signoff/tdc.toml` and `signoff/tdc_carray.toml`, 58 min 44 s on 8 cores, 345 CPU-minutes).
+They are schematic figures (transistors with junction areas, the controller as its
+synthesised cells with junction areas, estimated wire loads between blocks) with the
+capacitor array extracted from its drawn layout. Nothing here comes from the model, which is
+not written yet. Its verdict was SIGNOFF FAIL for two reasons that later commits mend: the
+pending list still held linearity_mismatch, which that run met, and the planted fault on the
+array's schematic was no longer caught once the array was judged on its layout (it is now a
+fault in the DAC drivers). The other open items were on the pending list, so nothing is
 signed off yet.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, fine.bad_codes | 0 | 0 | | | met |
 | function, fine.bad_codes | 0 | 0 | 0 | 0 | met |
-| linearity_fine, fine.error_lsb | 1.5 LSB | 2.094 | 5.711 | 0.963 | open, quantization (D2) |
-| linearity_coarse, coarse.error_lsb | 1.5 LSB | 1.246 | 5.746 | 0.813 | open at slow (D2) |
-| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 1.352 to 22.655 | | | open (offset, one wrong decision) |
-| conversion_time, speed.conv_ns | 100 ns | 47.04 | 67.06 | 42.89 | met, on the schematic array |
-| ripple, ripple.spread_lsb | 1 LSB | | 3 | 0 | open at slow |
-| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.152 worst | | | met, on the schematic array |
-| power, fine.power_uw | 300 uW | 240.0 | | | met |
-| startup, startup.delay_ns | 10 ns | 2.61 | 3.241 | 2.679 | met |
+| linearity_fine, fine.error_lsb | 1.5 LSB | 1.467 | 2.372 | 1.502 | open (D2), second attempt |
+| linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.835 | met |
+| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 1.181 to 1.495 | | | met |
+| conversion_time, speed.conv_ns | 100 ns | 54.00 | 74.20 | 51.19 | met, extracted array |
+| ripple, ripple.spread_lsb | 1 LSB | | 2 | 1 | open at slow, second attempt |
+| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.042 to 0.089 | | | met, extracted array |
+| power, fine.power_uw | 300 uW | 293.2 | | | met |
+| startup, startup.delay_ns | 10 ns | 2.61 | 3.238 | 2.68 | met |
+| comparator_offset (stretch), sigma of 30 seeds | 3 mV | 1.82 | | | met |
 | edges (own row), edges.bad_codes | 0 | 0 | 0 | 0 | met |
-| comparator_offset (stretch), sigma of 30 seeds | 3 mV | 3.013 | | | missed |
+| reset_repeat (own row), edges.repeat_codes | 0 | 1 | 1 | 0 | open |
+| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.147 | 0.205 | 0.228 | met |
+| plate_residue_coarse (own row) | 0.5 mV | 0.180 | 0.213 | 0.344 | met |
+| plate_residue_ripple (own row) | 0.5 mV | | 1.587 | 1.957 | open |
+| dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | model_sndr, model_agreement, model_dnl | | | | | not built |
 | logic_bench, logic_routing, logic_setup, logic_hold | | | | | not built |
 
-The comparator bench also prints a .noise estimate of the integration phase: 232 uV rms
-input-referred at tt (seed 1 of the same run), against a design target of 200 uV. It is an
-estimate because ngspice devices are silent in transient. Transfer curves and the error after
-the map are in `doc/fine_transfer.png` and `doc/coarse_transfer.png`, and the rows that are
-open stand in `signoff/pending` with their reasons.
-
-One 16-conversion whole-converter run (fine, tt) took 16 minutes on one thread, about 80 s
-of it netlist expansion, in a stand-alone ngspice run of an earlier revision of the same
-circuits while other simulations shared the machine. The plan's target is 10 minutes.
+The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
+with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
+planted layout fault was caught by LVS (SIGNOFF PASS). The comparator bench's .noise
+estimate of the integration phase is 130 uV rms input-referred at tt (seed 1 of the same run); it is an estimate,
+because ngspice devices are silent in transient. The front-end figures (tau, t_rst, M and
+the error after the map for each range) are in `doc/map_constant.rst`, and the transfer
+curves and the error after the map in `doc/fine_transfer.png` and `doc/coarse_transfer.png`.
 
 ## Tools
 
@@ -83,6 +88,7 @@ The project needs these on the machine:
 | Yosys with read_slang | synthesis of `rtl/tdc_ctrl.sv` to sky130_fd_sc_hd |
 | SKY130 PDK at `$PDK_ROOT` | device models and the standard cells' SPICE |
 | Python 3 with numpy, pytest and gdstk | post-processing, generators, the array's drawing and tests (`requirements.txt`) |
+| matplotlib | the datasheet's plots (`tools/plot_transfer.py`), outside CI |
 
 ## Commands
 

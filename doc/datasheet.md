@@ -1,26 +1,44 @@
-# TexDeadTimeTDC datasheet (first cut)
+# TexDeadTimeTDC datasheet
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads, the controller as synthesised sky130_fd_sc_hd cells), in the clean-clone sign-off run
-of commit 0c2db82. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high), fast
-(ff, 1.98 V, 125 C, R and C low), VREF 1.20 V. Nothing is extracted and the model is not
-built yet.
+TexDeadTimeTDC converts the signed delay between the PWM command (START) and the switch-node
+edge (STOP) into an 8-bit offset-binary code at 10 MS/s. The delay charges the two top plates
+of a capacitor DAC through res_high_po resistors toward VREF, and an asynchronous SAR converts
+their difference with steps divided from the same VREF. A fixed inverse-exponential map,
+applied downstream, removes the bend of the charging curve, so the converter needs no time
+reference: spread in R or C only changes its gain.
+
+Figures below come from the clean-clone sign-off run named under each table. The converter
+is simulated as transistors (schematic, with junction areas and estimated wire loads
+between blocks), the controller as its synthesised sky130_fd_sc_hd cells with junction areas,
+and the capacitor array as extracted from its drawn layout. Nothing here comes from the
+model, which is not written yet. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C
+high), fast (ff, 1.98 V, 125 C, R and C low), VREF 1.20 V.
 
 ## Key parameters
 
+From the clean-clone sign-off run of commit 2f2107e, unless a line names another run.
+
 | Parameter | Condition | slow | tt | fast | Unit |
 |---|---|---|---|---|---|
-| Codes used for +-0.95 ns | fine range | 77 to 179 | 47 to 209 | 22 to 233 | |
-| Codes used for +-3.8 ns | coarse range | 62 to 193 | 37 to 218 | 10 to 245 | |
-| Worst error after map and endpoint fit | fine, 16 delays | 5.711 | 2.094 | 0.963 | LSB (7.8125 ps) |
-| Worst error after map and endpoint fit | coarse, 16 delays | 5.746 | 1.246 | 0.813 | LSB (31.25 ps) |
-| Conversion time, later edge to ARM | speed bench | 67.06 | 47.04 | 42.89 | ns |
-| Code spread, 0.5 ns with 50 mV pp ripple | fine | 3 | | 0 | LSB |
-| Power from VDD and VREF at 10 MS/s | fine bench | | 240.0 | | uW |
-| Delay-cell delay after a VDD ramp | startup bench | 3.241 | 2.61 | 2.679 | ns |
-| DAC worst code-step error | 20 seeds at tt | | 0.152 | | LSB |
-| Comparator offset sigma | 30 seeds at tt | | 3.013 | | mV |
-| Comparator input noise, .noise estimate | integration phase | | 232 | | uV rms |
+| Codes used for +-0.95 ns | fine range | 54 to 201 | 33 to 223 | 11 to 245 | |
+| Codes used for +-3.8 ns | coarse range | 55 to 200 | 34 to 221 | 9 to 246 | |
+| Worst error after map and endpoint fit | fine, 16 delays | 2.372 | 1.467 | 1.502 | LSB (7.8125 ps) |
+| Worst error after map and endpoint fit | coarse, 16 delays | 1.264 | 0.710 | 0.835 | LSB (31.25 ps) |
+| Worst error, 5 mismatch seeds | fine, 16 delays | | 1.181 to 1.495 | | LSB |
+| Conversion time, later edge to ARM | speed bench, extracted array | 74.20 | 54.00 | 51.19 | ns |
+| Code spread, 0.5 ns with 50 mV pp ripple | fine, 16 conversions | 2 | | 1 | LSB |
+| Power from VDD and VREF at 10 MS/s | fine bench | | 293.2 | | uW |
+| Plate residue 1 ns before a sample | fine / coarse | 0.205 / 0.213 | 0.147 / 0.180 | 0.228 / 0.344 | mV |
+| Delay-cell delay after a VDD ramp | startup bench | 3.238 | 2.61 | 2.68 | ns |
+| DAC worst code-step error | extracted array, 20 seeds at tt | | 0.042 to 0.089 | | LSB |
+| Comparator offset sigma | 30 seeds at tt | | 1.82 | | mV |
+| Comparator input noise, .noise estimate | integration phase, seed 1 | | 130 | | uV rms |
+| Time constant tau, fine / coarse | frontend bench (run below) | 2.69 / 14.03 | 2.24 / 10.73 | 1.71 / 8.13 | ns |
+| Map constant M, fine / coarse | frontend bench (run below) | 247.5 / 306.5 | 273.0 / 312.2 | 273.8 / 315.8 | |
+
+The frontend figures come from `signoff sim signoff/tdc.toml frontend --corner C --samples 0`
+on a clean clone of commit afca985 (same circuits as 2f2107e), seed 1, schematic with the
+extracted array.
 
 ## Transfer curves
 
@@ -28,6 +46,14 @@ built yet.
 
 ![coarse range](coarse_transfer.png)
 
-The map constant of each range is 267 (fine) and 289 (coarse); the map constant note tells
-how they were chosen. The time constant at slow is about 1.7 times the typical one, so the
-slow corner uses far fewer codes than the others and its linearity is set by quantization.
+The map constants are 264 (fine) and 313 (coarse), midway between the typical and slow
+values of M that the frontend bench measures; the map constant note tells how they were
+chosen. At slow the fine range uses about +-74 codes for +-0.95 ns, and its error after the
+map is the one row of the converter's linearity still missed.
+
+## Layout
+
+![capacitor array](carray_layout.png)
+
+The capacitor array holds 650 cap_mim_m3_1 units of 2 x 2 um, common-centroid with a dummy
+ring and a substrate tap ring, in 49,629 um2 (extracted area from the clean-clone run).
