@@ -54,7 +54,7 @@ Findings on the plan
      - Delay of +30 ns every period: the next STOP pairs with the next START and the codes
        alternate with the wrong sign.
      - serious
-     - A time-out chain of three delay cells closes a lone first edge in its own period
+     - A time-out of three delay-cell periods closes a lone first edge in its own period
        as 255 or 0 with OVR.
      - ``edges`` cases 3 to 6
    * - D7
@@ -154,12 +154,12 @@ of single blocks and cut-down decks. Five serious faults were found.
        delay cell long, and the bottom plates fell at the same instant, so the plates kept
        28 to 43 mV into the next sample. That sample read two codes low in both ranges.
      - serious
-     - The end phase runs on three delay cells: the bottom plates return with ENDIN, RSTTOP
-       rises one cell later (ENDA) and holds for two cells (until ENDD), and ARM rises
-       last. ``tdc_rcsw`` drives the reset switches from its own inverter chain and has
-       dummy switches for the charge they release.
+     - The end phase runs on two delay cells, one and two periods long: the bottom plates
+       return with ENDIN, RSTTOP rises one period later (ENDA) and holds for two periods
+       (until ENDD), and ARM rises last. ``tdc_rcsw`` drives the reset switches from its
+       own inverter chain and has dummy switches for the charge they release.
      - ``plate_residue`` rows (fine, coarse, ripple; at most 0.5 mV 1 ns before each
-       sample, each plate and between them), ``edges`` case 9 (the first delay again right
+       sample, each plate and between them), ``reset_repeat`` (the first delay again right
        after a RST_N pulse reads the same code), linearity and ripple rows at slow
    * - C2
      - Slow corner. The fine switch (60 um pfet_01v8, gate drive VREF) saturated, so tau

@@ -1,9 +1,9 @@
 // Asynchronous SAR sequencer of the converter. A sample (SAMPLED) or a lone-edge
 // time-out starts a conversion and drops ARM; each rising VALID of the comparator then
 // stores one decision and raises one bottom plate of the lower side, eight times in all.
-// The end phase runs on a chain of three delay cells (ENDIN, ENDA, ENDD): the bottom
-// plates return first, the result is loaded on ENDA while RSTTOP clears the top plates
-// for two cell periods, and the range and ARM are updated on ENDD.
+// The end phase runs on two delay cells, one and two periods long (ENDIN to ENDA to ENDD):
+// the bottom plates return first, the result is loaded on ENDA while RSTTOP clears the top
+// plates for two cell periods, and the range and ARM are updated on ENDD.
 // There is no clock, so every register is clocked by the event that it records.
 
 module tdc_ctrl (
