@@ -66,6 +66,7 @@ signed off yet.
 | plate_residue_coarse (own row) | 0.5 mV | 0.180 | 0.213 | 0.344 | met |
 | plate_residue_ripple (own row) | 0.5 mV | | 1.587 | 1.957 | open |
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
+| frontend_residue (own row), frontend.residue_uv | 500 uV | 56.6 | 109.1 | 12.3 | met in hand runs of commit afca985; the row came after the CI run |
 | model_sndr, model_agreement, model_dnl | | | | | not built |
 | logic_bench, logic_routing, logic_setup, logic_hold | | | | | not built |
 
