@@ -188,7 +188,7 @@ of single blocks and cut-down decks. Five serious faults were found.
        before anything reads it. The result is loaded on ENDA, one cell before busy falls,
        and ENDA, ENDD and VALID reach the controller through clock buffers.
      - ``dout_decisions`` rows (fine, coarse, five seeds): conversions whose DOUT differs
-       from the decisions read at each rising VALID; one fine run at tt with a 20 ps
+       from the decisions read at each rising VALID; the speed bench at tt rerun at a 20 ps
        maximum step
    * - C5
      - The kit's cell netlists carry no junction areas, and minimum cells drove analog
@@ -219,6 +219,9 @@ from its layout), and the runs the notes in ``doc/failures`` name:
 - D9 and D10: the comparator offset sigma is 1.82 mV over 30 seeds against the 1.5 mV of the
   budget, traded for power (the comparator note on the weak tail).
 - C1: the plate residue rows; C4: the DOUT-against-decisions rows (zero at every corner and
-  seed); C2: the frontend bench; C3: the comparator bench's kickback figures (at most
+  seed), and the speed bench at tt rerun at a 20 ps maximum step (plain ngspice on the deck
+  of the clean-clone run of commit 2f2107e) reads the same codes, 128, 127 and 218, with DOUT
+  equal to the decisions; a fine run at 20 ps was started and stopped unfinished after 65
+  minutes of CPU; C2: the frontend bench; C3: the comparator bench's kickback figures (at most
   0.02 mV); C5: every whole-converter bench runs on the annotated cells.
 - D5 and R4: the logic bench and the model are not built yet.
