@@ -160,30 +160,32 @@ def plate_residue(trace, bench, lead=1e-9):
     return worst
 
 
-def decisions(trace, begin, end):
-    """OUTP at each rising VALID between begin and end, first decision first."""
+def decisions(trace):
+    """Time of each rising VALID and the OUTP that it stores, in order."""
     missing = [name for name in ("xtdc.valid", "xtdc.outp") if name not in trace]
     if missing:
         raise TraceError(f"trace lacks {', '.join(missing)}")
     time = trace["time"]
     level = logic_threshold(trace)
     edges = crossings(time, trace["xtdc.valid"], level)
-    edges = edges[(edges > begin) & (edges <= end)]
-    return [int(value_at(time, trace["xtdc.outp"], when) > level) for when in edges]
+    bits = np.array([value_at(time, trace["xtdc.outp"], when) > level for when in edges], dtype=int)
+    return edges, bits
 
 
 def dout_mismatches(trace, results, bench):
     """Conversions whose DOUT is not the eight decisions read at each rising VALID.
     A forced result (OVR with no decision at all) has nothing to compare."""
+    edges, outp = decisions(trace)
     count = 0
     previous = bench.period_start(0)
     for when, code, ovr, _ in results:
         period = math.floor((when - stimulus.FIRST) / stimulus.PERIOD)
-        bits = decisions(trace, max(previous, bench.period_start(period)), when)
+        inside = (edges > max(previous, bench.period_start(period))) & (edges <= when)
+        bits = outp[inside]
         previous = when
-        if not bits and ovr:
+        if not len(bits) and ovr:
             continue
-        word = sum(bit << (7 - k) for k, bit in enumerate(bits))
+        word = sum(int(bit) << (7 - k) for k, bit in enumerate(bits))
         if len(bits) != 8 or word != code:
             count += 1
     return count

@@ -10,9 +10,8 @@ import os
 import re
 import sys
 
-KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_PREFIX = "sky130_fd_sc_hd__"
-PREFIX = "tdc_hd__"
+from cells import KIT_PREFIX, KIT_SPICE, PREFIX
+
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
