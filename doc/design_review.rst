@@ -184,9 +184,10 @@ of single blocks and cut-down decks. Five serious faults were found.
        edge that also ended busy and cleared the code register, and the simulator's step
        decided the race.
      - serious
-     - The code register is never cleared, each bit being written by its own decision
-       before anything reads it. The result is loaded on ENDA, one cell before busy falls,
-       and ENDA, ENDD and VALID reach the controller through clock buffers.
+     - Each code bit is a latch that closes on its own decision and opens again only when
+       busy falls, so nothing clears the code while it is read. The result is loaded on
+       ENDA, one cell before busy falls, and ENDA, ENDD and VALID reach the controller
+       through clock buffers.
      - ``dout_decisions`` rows (fine, coarse, five seeds): conversions whose DOUT differs
        from the decisions read at each rising VALID; the speed bench at tt rerun at a 20 ps
        maximum step

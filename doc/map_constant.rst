@@ -16,7 +16,7 @@ The values come from the ``frontend`` bench, which runs the PFD, the switches an
 resistors, the extracted array, the drivers and the comparator (held in reset) as the load,
 and fits a single exponential to the plate difference over the 16 delays of each range
 (``signoff sim signoff/tdc.toml frontend --corner tt|slow|fast --samples 0``, seed 1,
-schematic with the extracted array):
+schematic with the extracted array, on the revision with the 120 pF PFD supply filter):
 
 .. list-table::
    :header-rows: 1
@@ -26,42 +26,42 @@ schematic with the extracted array):
      - slow
      - fast
    * - tau, fine / coarse (ns)
-     - 2.27 / 10.83
-     - 2.72 / 14.15
-     - 1.73 / 8.23
+     - 2.29 / 10.76
+     - 2.91 / 14.15
+     - 1.73 / 8.15
    * - t_rst, fine / coarse (ps, tau ln(VREF/A))
-     - 397 / 461
-     - 700 / 628
-     - 337 / 417
+     - 359 / 405
+     - 552 / 475
+     - 315 / 385
    * - C_T/C_u, measured
-     - 330
-     - 324
-     - 337
+     - 325
+     - 320
+     - 332
    * - M, fine / coarse
-     - 277.0 / 315.7
-     - 250.4 / 309.5
-     - 277.7 / 320.1
+     - 278.1 / 312.9
+     - 264.5 / 308.9
+     - 277.0 / 316.4
    * - codes at +-full scale, fine / coarse
-     - 98.8 / 97.5
-     - 77.1 / 76.2
-     - 122.0 / 123.2
+     - 98.5 / 97.2
+     - 77.0 / 76.0
+     - 121.5 / 122.7
 
-The constants are 264 (fine) and 313 (coarse). With them the error of the 16 delays after
-the map and an endpoint fit, before quantization, is 0.74, 0.70 and 0.91 LSB (fine) and 0.08,
-0.23 and 0.23 LSB (coarse) at tt, slow and fast.
+The constants are 272 (fine) and 313 (coarse). With them the error of the 16 delays after
+the map and an endpoint fit, before quantization, is 0.55, 0.55 and 0.48 LSB (fine) and 0.07,
+0.18 and 0.11 LSB (coarse) at tt, slow and fast.
 
-The fine M drifts by 10% over the corners, more than the plan's 2%, because t_rst is 2 to
-4 times the plan's 70 to 150 ps. It is set by the PFD's own reset pulse (246 ps at tt): a
+The fine M still drifts by 5% over the corners, more than the plan's 2%, because t_rst is 2 to
+4 times the plan's 70 to 150 ps. It is set by the PFD's own reset pulse (305 ps at tt): a
 switch that is opened sooner is not fully on when the lagging edge is late, and the step in
 the returned channel charge costs more than the drift (see the failure note on the lagging
-gate). C_T/C_u also moves from 324 to 337, because the comparator's input and the wiring do
-not follow the MIM corner.
+gate, and the third attempt on the fine linearity row). C_T/C_u also moves from 320 to 332,
+because the comparator's input and the wiring do not follow the MIM corner.
 
 A fit of M and tau together to the 16 codes of one whole-converter run does not work: over
 +-0.95 ns the curve bends too little, and M and tau trade against each other by about +-30
 within the quantization. M therefore comes from the block runs, not from a fit.
 
-The table was measured on the revision of the first integration. On commit afca985, after
-the comparator's pair was shortened and the PFD's filter resistor lowered, the same bench
-reads M of 273.0, 247.5 and 273.8 (fine) and 312.2, 306.5 and 315.8 (coarse) at tt, slow and
-fast, which leaves the constants where they are.
+With the 30 pF filter of the earlier revisions (commit a80a7f2), the same bench read M of
+273.0, 247.5 and 273.8 (fine) and 312.2, 306.5 and 315.8 (coarse), and the fine constant was
+264. The droop of that filter under the switch drivers stretched t_rst at slow (see the
+failure note on the PFD supply droop).

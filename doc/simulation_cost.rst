@@ -126,8 +126,58 @@ What a run costs now
 
 The review fixes added buffers, junction areas and stronger drivers, and took away three
 delay cells. The fine bench at tt took 17 min 46 s of CPU at a 1 ns step on the revision
-with four delay cells, against 15 min 33 s for the first cut, so the plan's 6 minutes is not
-reached. The controller's standard cells set the cost of each Newton iteration, and no
-simulator option that keeps the codes cuts the number of iterations by more than a few
-percent. Reaching 6 minutes would take a controller with far fewer transistors, which the
-specification's choice of synthesised sky130_fd_sc_hd cells does not leave.
+with four delay cells, against 15 min 33 s for the first cut. At the 100 ps step of commit
+2f2107e it took 1,438 s of CPU (24 min) with seven other runs on the machine: 21,174
+timepoints, 90,009 Newton iterations, 1,117 s of device load and 7.6 s of netlist expansion
+(plain ngspice with ``rusage`` on the sign-off run's deck and the sign-off command's
+``.spiceinit``).
+
+The later study used the speed deck at tt (three conversions, 360 ns, commit a80a7f2),
+where one run is 4 to 5 minutes. Matrix load is 73% of the analysis time and the sparse
+factorization 11%, so the device count still sets the cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (speed deck, tt)
+     - Analysis time
+     - Timepoints (iterations)
+     - Outcome
+   * - none, 100 ps maximum step
+     - 211 s
+     - 4,496 (18,307)
+     - codes 128, 127, 218; residue 0.134 mV
+   * - ``bypass=1``
+     - 184 s
+     - 4,490 (18,478)
+     - same codes; residue 0.139 mV
+   * - 250 ps maximum step
+     - 168 s
+     - 3,054 (14,693)
+     - same codes; residue 0.298 mV
+   * - 1 ns maximum step
+     - 160 s
+     - 2,792 (14,090)
+     - same codes; residue 0.653 mV
+
+A longer step changes the plate residue figure itself, so it stays at 100 ps. Device bypass
+was then run on the fine bench at all three corners beside the clean-clone run of the same
+netlist. It saved 15% of the analysis at tt (1,288 s against 1,511 s, both runs sharing the
+machine), and it moved codes by one: at tt -823 ps read 44 for 43 and -697 ps 54 for 55, at
+slow +443 ps read 166 for 165, +697 ps 184 for 185 and +823 ps 193 for 192, and at fast
+every code was the same. Those are the delays where the converter already reads one code
+apart from one revision to the next, but no run here shows which of the two readings is
+right, so bypass is not used.
+
+The controller was made smaller instead. Its eight code bits are now latches that follow
+OUTP until their own decision and hold from then on (sky130_fd_sc_hd dlxtn_1), in place of
+enable flip-flops with a feedback multiplexer, which also lets the bottom plates switch
+without the glitch the flip-flops allowed. The controller went from 1,387 to 1,199
+transistors, so the whole converter carries about 11% fewer.
+
+The plan's 6 minutes a run and 150 CPU-minutes for CI are not reached, and the pending list
+says so. About 1,500 transistors are evaluated at every Newton iteration, 1,200 of them in
+the controller's cells, and the iterations are set by the activity of the circuit. The
+specification asks for the controller as sky130_fd_sc_hd cells simulated with junction areas,
+and a conversion of eight asynchronous decisions needs some 30 storage cells of at least 18
+transistors each, so no controller in those cells brings the run near 6 minutes.

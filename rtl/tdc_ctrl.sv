@@ -75,18 +75,19 @@ module tdc_ctrl (
 
   // decisions
   // step is a thermometer: step[k] is set by decision k, and made[0] stands for the start.
-  // The code bits are never cleared. Each is written by its own decision before any
-  // plate or output reads it, so the result register can load it while busy falls.
   assign made = {step, 1'b1};
 
   always_ff @(posedge valid or negedge busy)
     if (!busy) step <= '0;
     else       step <= made[7:0];
 
-  always_ff @(posedge valid)
-    for (int k = 1; k <= 8; k++)
-      if (busy && made[k-1] && !made[k])
-        code[8-k] <= outp;
+  // Each code bit is a latch that follows OUTP until its own decision sets step[k], and
+  // holds from then until busy falls. OUTP leads VALID and stays until the comparator
+  // resets a delay-cell period later, so the latch closes on a settled decision.
+  for (genvar k = 1; k <= 8; k++) begin : decision
+    always_latch
+      if (!step[k]) code[8-k] = outp;
+  end
 
   // comparator clock and end phase
   assign end_phase = step[8] | timed_out;
@@ -96,9 +97,7 @@ module tdc_ctrl (
 
   // bottom plates
   // Decision k raises plate 7-k of the lower side: N when P won (code bit set), else P.
-  // Both come from registers that VALID updates together, so a glitch of a few tens of
-  // ps on the wrong plate is possible at the edge. It returns long before the next
-  // comparison, which waits for the delay cell.
+  // The code bit has settled before step[k] rises, so the plates switch without a glitch.
   for (genvar k = 1; k <= 7; k++) begin : plate
     assign dn[7-k] = step[k] &  code[8-k] & ~end_phase;
     assign dp[7-k] = step[k] & ~code[8-k] & ~end_phase;

@@ -21,8 +21,16 @@ XMT tail clkb tailtop VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=
 * at 0.65 V. Their mismatch coefficient is twice the standard one, so the area is set by offset.
 * The channel is 1 um rather than 1.5 um for the same area, because the wider pair integrates
 * faster at a lower overdrive and lets the tail be smaller.
-XMIP dp INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
-XMIN dn INN tail VDD sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XMIP dp INP tail well sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XMIN dn INN tail well sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
+
+* filtered n-well of the pair, about 95 kohm and 5.7 pF (tau near 0.5 us)
+* With the well on VDD, the pair's gate-to-body capacitance coupled 3.4% of every supply step
+* into the floating plates, 1.7 mV for 50 mV of ripple. The well keeps its DC level.
+XRW VDD well VSS sky130_fd_pr__res_high_po_0p69 l=200
+XCW1 well VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCW2 well VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCW3 well VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * cross-coupled latch
 * The latch PMOS threshold reaches the input divided by about 6 at 0.3 V and by 5 at 0.1 V,

@@ -2,14 +2,15 @@
 
 .subckt tdc_pfd START STOP ARM UP DN PH SAMPLED VDDF VDD VSS
 
-* supply filter, about 260 ohm and 30 pF (tau near 8 ns)
-* The switch drivers now draw about 2 pC from VDDF a sample. Through 700 ohm that set a drop
-* of about 20 mV that the first sample after power-up did not see, and a ringing STOP moved
-* the sample by 3 codes at slow, so the filter is shorter. It still takes the package ring
-* at 503 MHz down about 24 times.
+* supply filter, about 260 ohm and 120 pF (tau near 31 ns)
+* The switch drivers draw about 2 pC from VDDF at the first edge of a sample. With 30 pF that
+* was a droop of some 60 mV under the lagging edge's flop and driver, which stretched t_rst
+* at slow by 140 ps and spread M by 10% over the corners. 120 pF holds the droop to about
+* 17 mV. The resistor stays at 260 ohm, because through 700 ohm a ringing STOP moved the
+* sample by 3 codes at slow.
 XRF1 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=7  $ 0.52 kohm strip, two give 260 ohm
 XRF2 VDD VDDF VSS sky130_fd_pr__res_high_po_5p73 l=7  $ second strip
-XCF1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 16 x 1.9 pF MIM, no channel resistance
+XCF1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 64 x 1.9 pF MIM, no channel resistance
 XCF2 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCF3 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCF4 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -25,6 +26,54 @@ XCF13 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCF14 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCF15 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCF16 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF17 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF18 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF19 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF20 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF21 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF22 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF23 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF24 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF25 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF26 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF27 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF28 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF29 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF30 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF31 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF32 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF33 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF34 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF35 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF36 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF37 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF38 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF39 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF40 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF41 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF42 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF43 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF44 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF45 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF46 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF47 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF48 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF49 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF50 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF51 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF52 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF53 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF54 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF55 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF56 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF57 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF58 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF59 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF60 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF61 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF62 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF63 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCF64 VDDF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * input buffers, identical for START and STOP
 XB1P SA START VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 um input, light load on the 50 ohm line

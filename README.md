@@ -126,19 +126,20 @@ CI prints that list.
 
 ## Testbenches
 
-Single-thread times are CPU times of one run on this machine, measured while other runs
-shared it.
+Times are the CPU time of one run with one thread, read off the simulator while eight runs
+shared the 8-core machine, on the revision with the 120 pF PFD filter. The speed, dac,
+comparator and startup times come from runs of the revision before it.
 
 | Bench | What it shows | Figures | Time |
 |---|---|---|---|
-| `fine`, `coarse` | 16 delays over ±0.95 of full scale at 10 MS/s, whole converter | error_lsb, bad_codes, power_uw, residue_mv, dout_mismatch | 18 to 23 min |
-| `speed` | later input edge to ARM, for near-zero and large delays | conv_ns | 5 min |
-| `ripple` | 0.5 ns fixed, 50 mV pp 23 MHz square on VDD, first ripple edge on the first START | spread_lsb, residue_mv | 19 to 23 min |
-| `edges` | ringing STOP, lone START, lone STOP, ±30 ns, RST_N in a sample, the first delay again after a RST_N pulse | bad_codes, repeat_codes | 11 to 13 min |
-| `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range | tau, t_rst, M, fit residual and mapped error of each range, plate residue, switch share | 5 min |
-| `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 30 s |
+| `fine`, `coarse` | 16 delays over ±0.95 of full scale at 10 MS/s, whole converter | error_lsb, bad_codes, power_uw, residue_mv, dout_mismatch | 19.5 to 20.5 min |
+| `speed` | later input edge to ARM, for near-zero and large delays | conv_ns | 4.5 min |
+| `ripple` | 0.5 ns fixed, 50 mV pp 23 MHz square on VDD, first ripple edge on the first START | spread_lsb, residue_mv | 20 min |
+| `edges` | ringing STOP, lone START, lone STOP, ±30 ns, RST_N in a sample, the first delay again after a RST_N pulse | bad_codes, repeat_codes | 11 min |
+| `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range | tau, t_rst, M, fit residual and mapped error of each range, plate residue, switch share | 3 to 3.5 min |
+| `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
-| `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 10 s |
+| `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |
 
 The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`) are written by
 `tools/gen_benches.py` from `tdc/stimulus.py`, run at a 100 ps maximum step, and
