@@ -91,8 +91,9 @@ CI time
 -------
 
 CI may take 150 CPU-minutes, so that it finishes within 120 minutes on a two-core machine.
-It takes about twice that, because a 16-conversion whole-converter run costs 20 to 24
-minutes of CPU and CI runs 19 of them (the fine bench at three corners and five seeds, coarse
+It takes more than twice that: the clean-clone run of commit b6b4201 took 345 CPU-minutes
+(46 min 24 s on 8 cores). A 16-conversion whole-converter run costs about 20 minutes of CPU,
+and CI runs 19 whole-converter decks (the fine bench at three corners and five seeds, coarse
 and edges at three corners, ripple at two and speed at three).
 
 1. Simulator options on a three-conversion deck of the first cut: bypass, looser truncation

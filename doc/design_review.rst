@@ -204,25 +204,26 @@ of single blocks and cut-down decks. Five serious faults were found.
 Status of the covers
 --------------------
 
-From the clean-clone sign-off run named in the README (schematic, with the array extracted
-from its layout), and the runs the notes in ``doc/failures`` name:
+From the clean-clone sign-off run named in the README (commit b6b4201, schematic, with the
+array extracted from its layout), and the runs the notes in ``doc/failures`` name:
 
 - D1 and D3: the gain is centred so that +-1 ns at the fast corner reads within 1 to 254 in
-  both ranges (122 and 123 codes from mid-scale in the frontend bench).
-- D2 and D11: at slow +-0.95 ns now uses about +-74 codes, up from +-51. The coarse row is
-  met at slow; the fine row is not, and its codes step by 13 across zero delay where their
-  neighbours step by 8 to 11. These rows stand on the pending list with their attempts.
+  both ranges (121 and 123 codes from mid-scale in the frontend bench).
+- D2 and D11: at slow +-0.95 ns uses about +-74 codes, up from +-51. The coarse row is met at
+  every corner. The fine row reads 2.167 LSB at slow and 1.815 at tt and is reported out of
+  reach after four attempts. The 120 pF PFD supply filter narrowed the spread of M over the
+  corners from 10% to 5%.
 - D4, D6, D7, R1, R2 and R3: the edges bench's cases 0 to 8 at every corner. The repeat of
-  the first delay after a RST_N pulse (C1) has its own row and reads one code off at tt and
-  slow.
-- D8 and R5: the ripple spread at slow is the same with the ripple source at zero, so what is
-  left is a sample-to-sample variation of one code, not the supply.
+  the first delay after a RST_N pulse (C1) has its own row and reads one code off at slow.
+- D8 and R5: the ripple spread at slow is 2. The held plate difference moves by 5.6 mV with
+  the ripple's phase at slow, and the path is not found.
 - D9 and D10: the comparator offset sigma is 1.82 mV over 30 seeds against the 1.5 mV of the
   budget, traded for power (the comparator note on the weak tail).
-- C1: the plate residue rows; C4: the DOUT-against-decisions rows (zero at every corner and
+- C1: the plate residue rows, now met with the supply ripple on as well (the comparator
+  pair's well is filtered); C4: the DOUT-against-decisions rows (zero at every corner and
   seed), and the speed bench at tt rerun at a 20 ps maximum step (plain ngspice on the deck
   of the clean-clone run of commit 2f2107e) reads the same codes, 128, 127 and 218, with DOUT
   equal to the decisions; a fine run at 20 ps was started and stopped unfinished after 65
   minutes of CPU; C2: the frontend bench; C3: the comparator bench's kickback figures (at most
-  0.02 mV); C5: every whole-converter bench runs on the annotated cells.
+  0.03 mV); C5: every whole-converter bench runs on the annotated cells.
 - D5 and R4: the logic bench and the model are not built yet.

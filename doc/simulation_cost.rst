@@ -133,8 +133,10 @@ timepoints, 90,009 Newton iterations, 1,117 s of device load and 7.6 s of netlis
 ``.spiceinit``).
 
 The later study used the speed deck at tt (three conversions, 360 ns, commit a80a7f2),
-where one run is 4 to 5 minutes. Matrix load is 73% of the analysis time and the sparse
-factorization 11%, so the device count still sets the cost.
+where one run is 4 to 5 minutes, in plain ngspice with ``rusage`` but without the sign-off
+command's ``.spiceinit``; its codes agree with the sign-off command's run of the same deck.
+Matrix load is 73% of the analysis time and the sparse factorization 11%, so the device
+count still sets the cost.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +176,12 @@ OUTP until their own decision and hold from then on (sky130_fd_sc_hd dlxtn_1), i
 enable flip-flops with a feedback multiplexer, which also lets the bottom plates switch
 without the glitch the flip-flops allowed. The controller went from 1,387 to 1,199
 transistors, so the whole converter carries about 11% fewer.
+
+The clean-clone CI run of commit b6b4201, the first with the smaller controller, took
+46 min 24 s on 8 cores and 345 CPU-minutes (user and system time of ``.ci/run``, nothing
+else on the machine), against 345 CPU-minutes for commit 2f2107e, which shared the machine
+with four other simulations. The fine, coarse and ripple runs of that revision took 19.5 to
+20.5 minutes of CPU each while eight ran together.
 
 The plan's 6 minutes a run and 150 CPU-minutes for CI are not reached, and the pending list
 says so. About 1,500 transistors are evaluated at every Newton iteration, 1,200 of them in

@@ -36,47 +36,48 @@ delay cell of that many periods.
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit 2f2107e (`signoff run -j 8
-signoff/tdc.toml` and `signoff/tdc_carray.toml`, 58 min 44 s on 8 cores, 345 CPU-minutes).
-They are schematic figures (transistors with junction areas, the controller as its
-synthesised cells with junction areas, estimated wire loads between blocks) with the
-capacitor array extracted from its drawn layout. Nothing here comes from the model, which is
-not written yet. Its verdict was SIGNOFF FAIL for two reasons that later commits mend: the
-pending list still held linearity_mismatch, which that run met, and the planted fault on the
-array's schematic was no longer caught once the array was judged on its layout (it is now a
-fault in the DAC drivers). The other open items were on the pending list, so nothing is
-signed off yet.
+All figures come from one clean-clone run of `.ci/run` on commit b6b4201 (`signoff run -j 8`
+on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 46 min 24 s on 8 cores, 345
+CPU-minutes, with an empty HOME). They are schematic figures (transistors with junction
+areas, the controller as its synthesised cells with junction areas, estimated wire loads
+between blocks) with the capacitor array extracted from its drawn layout. Nothing here comes
+from the model, which is not written yet. The verdicts were SIGNOFF OPEN for the converter,
+because every row it missed stands on the pending list, and SIGNOFF PASS for the drawn
+array. Nothing is signed off while the converter is open.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, fine.bad_codes | 0 | 0 | | | met |
 | function, fine.bad_codes | 0 | 0 | 0 | 0 | met |
-| linearity_fine, fine.error_lsb | 1.5 LSB | 1.467 | 2.372 | 1.502 | open (D2), second attempt |
+| linearity_fine, fine.error_lsb | 1.5 LSB | 1.815 | 2.167 | 1.012 | missed at tt and slow, out of reach after four attempts (D2) |
 | linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.835 | met |
-| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 1.181 to 1.495 | | | met |
-| conversion_time, speed.conv_ns | 100 ns | 54.00 | 74.20 | 51.19 | met, extracted array |
-| ripple, ripple.spread_lsb | 1 LSB | | 2 | 1 | open at slow, second attempt |
+| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 0.702 to 1.422 | | | met |
+| conversion_time, speed.conv_ns | 100 ns | 54.74 | 75.17 | 51.57 | met, extracted array |
+| ripple, ripple.spread_lsb | 1 LSB | | 2 | 0 | missed at slow after three attempts |
 | dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.042 to 0.089 | | | met, extracted array |
-| power, fine.power_uw | 300 uW | 293.2 | | | met |
+| power, fine.power_uw | 300 uW | 296.2 | | | met |
 | startup, startup.delay_ns | 10 ns | 2.61 | 3.238 | 2.68 | met |
 | comparator_offset (stretch), sigma of 30 seeds | 3 mV | 1.82 | | | met |
 | edges (own row), edges.bad_codes | 0 | 0 | 0 | 0 | met |
-| reset_repeat (own row), edges.repeat_codes | 0 | 1 | 1 | 0 | open |
-| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.147 | 0.205 | 0.228 | met |
-| plate_residue_coarse (own row) | 0.5 mV | 0.180 | 0.213 | 0.344 | met |
-| plate_residue_ripple (own row) | 0.5 mV | | 1.587 | 1.957 | open |
+| reset_repeat (own row), edges.repeat_codes | 0 | 0 | 1 | 0 | missed at slow |
+| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.184 | 0.196 | 0.291 | met |
+| plate_residue_coarse (own row) | 0.5 mV | 0.168 | 0.225 | 0.374 | met |
+| plate_residue_ripple (own row) | 0.5 mV | | 0.257 | 0.404 | met |
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
-| frontend_residue (own row), frontend.residue_uv | 500 uV | 56.6 | 109.1 | 12.3 | met in hand runs of commit afca985; the row came after the CI run |
+| frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
 | model_sndr, model_agreement, model_dnl | | | | | not built |
 | logic_bench, logic_routing, logic_setup, logic_hold | | | | | not built |
 
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
 with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
-planted layout fault was caught by LVS (SIGNOFF PASS). The comparator bench's .noise
-estimate of the integration phase is 130 uV rms input-referred at tt (seed 1 of the same run); it is an estimate,
+planted layout fault was caught by LVS. The planted circuit fault in the DAC drivers was
+caught by the dac_mismatch row. The comparator bench's .noise estimate of the integration
+phase is 130 uV rms input-referred at tt (seed 1 of the same run); it is an estimate,
 because ngspice devices are silent in transient. The front-end figures (tau, t_rst, M and
 the error after the map for each range) are in `doc/map_constant.rst`, and the transfer
 curves and the error after the map in `doc/fine_transfer.png` and `doc/coarse_transfer.png`.
+The rows still missed, with their attempts, are in `doc/attempts.rst`, and CI's CPU time,
+more than twice the 150 CPU-minutes it may take, is explained in `doc/simulation_cost.rst`.
 
 ## Tools
 
