@@ -204,3 +204,69 @@ Since these runs, the comparator's pair went to L = 1 um with a 6 um tail, the t
 end chains became single delay cells of three and two periods, the PFD's supply filter went
 from 700 to 260 ohm and the whole-converter decks went to a 100 ps maximum step. None of the
 four benches was run again at these corners after those changes.
+
+Rerun on commit b6b4201
+-----------------------
+
+The PFD's supply filter, the comparator pair's well and the controller changed after the
+runs above, so the speed, comparator and frontend benches were run again at the crossed
+corners on the same scratch configuration, with one more corner for the frontend bench
+(ss_cold_low_rc_low: ss, 1.62 V, -40 C, resistors and capacitors low). The whole-converter
+decks now run at a 100 ps maximum step. Schematic with the extracted array, seed 1, no
+mismatch, ``signoff sim`` on a clean clone of commit 6b20ead (same circuits as b6b4201).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+     - ff_hot_low_rc_low
+   * - speed, conv_ns
+     - 74.13
+     - 56.52
+     - 55.01
+     - 56.57
+     - 52.29
+   * - speed, dout_mismatch
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - speed, residue_mv
+     - 0.118
+     - **0.721**
+     - 0.224
+     - 0.117
+     - **1.018**
+   * - comparator, decision_ns
+     - 3.30
+     - 2.46
+     - 2.24
+     - 1.83
+     - 2.44
+   * - frontend, fine M / map error (LSB)
+     - 256.6 / 0.63
+     -
+     - 259.9 / 0.60
+     - 284.6 / 0.44
+     -
+   * - frontend, codes at +-full scale, fine / coarse
+     - 94.9 / 98.2
+     -
+     - 119.8 / 126.4
+     - 79.4 / 75.2
+     -
+
+At ss_cold_low_rc_low the frontend bench reads a fine M of 244.0 against the constant 272,
+an error after the map of 1.31 LSB before quantization, and 128.1 codes at +-4 ns in the
+coarse range, so +-4 ns reads as over-range there (the bench's +-3.8 ns points still fit).
+
+The two failures of the first pass remain. The switch leakage at ff, 125 C and 1.62 V lifts
+the plates by 0.72 mV (1.02 mV with the passives low) while the converter waits, and at ss,
+-40 C with the passives low the fine M falls 10% below the map constant. Both stand on the
+pending list. The residue misses at 1.8 V and 27 C of the first pass are gone at the 100 ps
+step, as that pass expected.
