@@ -11,7 +11,8 @@ The path was the comparator's input pair. Its n-well sat on VDD, and with the ta
 pulled to VSS in reset the 66 um2 devices are off, so their gate-to-body capacitance joins
 each plate straight to the supply. A short run of the comparator alone at ss and -40 C, with
 2.7 pF on each input and 50 mV and -100 mV steps on VDD, moved each plate by 1.7 mV and
--3.4 mV (3.4% of the step). The same run with the well on a clean 1.2 V source did not move
+-3.4 mV (3.4% of the step). That run, and the two below, were plain ngspice decks of the
+comparator's schematic made for this check and not kept in the project. The same run with the well on a clean 1.2 V source did not move
 the plates at all.
 
 Fix: the pair has its own n-well, fed from VDD through about 95 kohm of res_high_po and held

@@ -3,7 +3,8 @@ PFD supply droop between the two edges
 
 After the charging switches grew to 180 um (C2), the fine map constant M came out at 273 at
 tt and fast but 248 at slow, and t_rst at slow was 691 ps against 394 ps at tt (frontend
-bench, ``signoff sim signoff/tdc.toml frontend --corner C --samples 0`` on commit a80a7f2).
+bench, ``signoff sim signoff/tdc.toml frontend --corner C --samples 0`` on commit a80a7f2,
+schematic with the extracted array).
 A 10% spread of M leaves about 0.7 LSB of error after the map at slow and fast before any
 quantization.
 
