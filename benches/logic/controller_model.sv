@@ -43,6 +43,7 @@ class ControllerModel;
     phase = IN_RESET;
     result_known = 0;
     decisions = 0;
+    code = 0;
     forced = 0;
     ends_started = 0;
     register_range(range_in, now);
