@@ -12,6 +12,7 @@ module tdc_ctrl (
   input  logic       sampled,
   input  logic       timeout,
   input  logic       up,
+  input  logic       down,
   input  logic       valid,
   input  logic       outp,
   input  logic       dly,
@@ -33,6 +34,7 @@ module tdc_ctrl (
   logic       start_toggle;
   logic       end_toggle;
   logic       busy;
+  logic       releasing;
   logic       timed_out;
   logic       lone_up;
   logic [8:1] step;
@@ -57,11 +59,23 @@ module tdc_ctrl (
     else        end_toggle <= start_toggle;
 
   assign busy = start_toggle ^ end_toggle;
-  assign arm  = rst_n & ~busy;
+  assign arm  = rst_n & ~busy & ~releasing;
+
+  // reset release
+  // RST_N low empties the end-phase delay cells, and its release runs the end of a
+  // conversion from the start, so even a short pulse gets two periods of top-plate reset
+  // and a range load before ARM rises.
+
+  always_ff @(posedge endd or negedge rst_n)
+    if (!rst_n) releasing <= 1'b1;
+    else        releasing <= 1'b0;
 
   // lone-edge time-out
   // The time-out chain can still deliver a late edge during a normal conversion, so it
   // only counts while the converter is idle. ENDD clears it after the forced result.
+  // A second edge just ahead of the time-out leaves UP and DN both high until the PFD
+  // resets, and SAMPLED high after it. UP alone can't tell which edge came first then, so
+  // that sample is converted normally and reads 0 or 255 by its own sign.
   assign timeout_clear_n = rst_n & ~endd;
 
   always_ff @(posedge timeout or negedge timeout_clear_n)
@@ -69,7 +83,7 @@ module tdc_ctrl (
       timed_out <= 1'b0;
       lone_up   <= 1'b0;
     end else begin
-      timed_out <= ~busy;
+      timed_out <= ~busy & ~(up & down) & ~sampled;
       lone_up   <= up;
     end
 
@@ -92,7 +106,7 @@ module tdc_ctrl (
   // comparator clock and end phase
   assign end_phase = step[8] | timed_out;
   assign clkc      = busy & ~end_phase & ~dly;
-  assign endin     = end_phase | ~rst_n;
+  assign endin     = end_phase | (rst_n & releasing);
   assign rsttop    = ~rst_n | (enda & ~endd);
 
   // bottom plates
@@ -118,9 +132,8 @@ module tdc_ctrl (
     end
 
   // range register
-  // RST_N low loads RANGE asynchronously. ENDD is already high when the supply comes up
-  // in reset, so it gives no edge there, and a clocked load alone would leave the first
-  // sample on a random range.
+  // RST_N low loads RANGE asynchronously, so the range is defined while the converter is
+  // held in reset, and ENDD loads it again at the end of the release.
   logic load_one_n;
   logic load_zero_n;
 

@@ -24,7 +24,7 @@ XDEND1 ENDIN ENDA VDD VSS tdc_dcell
 XDEND2 ENDA ENDD VDD VSS tdc_dcell periods=2
 
 * controller
-XCTRL RST_N RANGE SAMPLED TIMEOUT UP VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDINC RSTTOPC RANGEQC
+XCTRL RST_N RANGE SAMPLED TIMEOUT UP DN VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDINC RSTTOPC RANGEQC
 + RPC6 RPC5 RPC4 RPC3 RPC2 RPC1 RPC0 RNC6 RNC5 RNC4 RNC3 RNC2 RNC1 RNC0
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 OVR RNG DONE VDD VSS tdc_ctrl
 
@@ -62,7 +62,7 @@ XBRN0 RNC0 VSS VSS VDD VDD RN0 tdc_hd__buf_1
 CWTOPP TOPP VSS 10f  $ array edge to the comparator inputs, 50 um
 CWTOPN TOPN VSS 10f
 CWUP UP VSS 10f  $ PFD to steering and controller, 100 um
-CWDN DN VSS 10f
+CWDN DN VSS 10f  $ PFD to steering and controller, 100 um
 CWPH PH VSS 5f
 CWSAMPLED SAMPLED VSS 10f  $ PFD to controller, 150 um
 CWARM ARM VSS 10f

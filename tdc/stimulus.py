@@ -80,7 +80,9 @@ def edges_cases():
         Case([OFFSET + 30e-9], [OFFSET], ("forced", [0, 255])),
         Case([OFFSET], [OFFSET + 0.5e-9], ("none",), reset=(15e-9, 25e-9)),
         sample(-0.5e-9, ("near", 1)),
-        Case([OFFSET], [OFFSET + 0.5e-9], ("same", 0), reset=(-8e-9, -3e-9)),
+        # The release runs the end phase again, three delay-cell periods (about 10 ns at
+        # slow), so the pulse ends 17 ns ahead of the sample.
+        Case([OFFSET], [OFFSET + 0.5e-9], ("same", 0), reset=(-19e-9, -15e-9)),
     ]
 
 

@@ -80,8 +80,14 @@ class ControllerModel;
     sample_range = range_register;
   endfunction
 
-  function void timeout(bit first_was_start);
+  // A time-out that finds both edges in, or the sample already taken, is no lone edge: the
+  // sample, far beyond full scale, is converted like any other.
+  function void timeout(bit first_was_start, bit both_edges_in);
     if (phase != IDLE) return;
+    if (both_edges_in) begin
+      sample();
+      return;
+    end
     phase = FINISHING;
     forced = 1;
     lone_start = first_was_start;
@@ -164,7 +170,7 @@ class ControllerModel;
     if (phase != RECOVERING) begin
       if (arm !== (phase == IDLE))
         text = {text, $sformatf(" ARM=%b", arm)};
-      if (endin !== (phase == IN_RESET || phase == FINISHING))
+      if (endin !== (phase == FINISHING))
         text = {text, $sformatf(" ENDIN=%b", endin)};
       if (rsttop !== (phase == IN_RESET || (phase == FINISHING && ends_started)))
         text = {text, $sformatf(" RSTTOP=%b", rsttop)};

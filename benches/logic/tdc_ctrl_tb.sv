@@ -47,13 +47,13 @@ endmodule
 
 module tdc_ctrl_tb;
   // controller ports
-  logic rst_n, range_in, sampled, timeout, up, valid, outp, dly, enda, endd;
+  logic rst_n, range_in, sampled, timeout, up, down, valid, outp, dly, enda, endd;
   logic arm, clkc, endin, rsttop, range_q, ovr, rng, done;
   logic [6:0] dp, dn;
   logic [7:0] dout;
 
   tdc_ctrl dut (
-    .rst_n(rst_n), .range_in(range_in), .sampled(sampled), .timeout(timeout), .up(up),
+    .rst_n(rst_n), .range_in(range_in), .sampled(sampled), .timeout(timeout), .up(up), .down(down),
     .valid(valid), .outp(outp), .dly(dly), .enda(enda), .endd(endd), .arm(arm), .clkc(clkc),
     .endin(endin), .rsttop(rsttop), .range_q(range_q), .dp(dp), .dn(dn), .dout(dout),
     .ovr(ovr), .rng(rng), .done(done)
@@ -102,7 +102,6 @@ module tdc_ctrl_tb;
 
   // delay cells
   logic ph;
-  logic down;
   assign ph = up | down;
 
   delay_cell_model decision_cell (.in(valid), .out(dly));
@@ -145,7 +144,7 @@ module tdc_ctrl_tb;
   // PFD
   // The first edge sets UP or DN, and both high set the SAMPLED latch t_rst later and reset
   // the flops. ARM low clears the latch and holds the flops, so edges are lost meanwhile.
-  // DN is called down here because dn is the controller's bottom-plate bus.
+  // DN is called down because dn is the controller's bottom-plate bus.
   bit first_start;
 
   task automatic pfd_edge(bit is_start);
@@ -184,7 +183,12 @@ module tdc_ctrl_tb;
   always @(posedge rst_n) model.reset_rise($realtime);
   always @(range_in) model.range_change(range_in, $realtime);
   always @(posedge sampled) model.sample();
-  always @(posedge timeout) model.timeout(first_start);
+  // A sample caught by the time-out lies beyond full scale, so the comparator saturates
+  // toward the first edge's side.
+  always @(posedge timeout) begin
+    if ((up && down || sampled) && model.phase == IDLE) pattern = first_start ? 1 : 2;
+    model.timeout(first_start, up && down || sampled);
+  end
   always @(posedge valid) model.decision(outp);
   always @(posedge enda) model.enda_rise();
   always @(posedge endd) model.endd_rise(range_in, $realtime);
