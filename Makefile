@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
 CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout model dnl clean
+.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout flow model dnl clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ $(GDS): tools/draw_carray.py tools/gen_carray.py
 layout: setup rtl gds
 	signoff run -j 2 signoff/tdc_carray.toml
 	signoff sim signoff/tdc.toml dac speed --corner slow --samples 0 --out build/layout/benches
+
+# stock OpenROAD flow of the controller, slow and fast corners, in build/flow
+flow:
+	$(PYTHON) tools/flow.py
 
 model dnl:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

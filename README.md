@@ -13,8 +13,9 @@ A fixed inverse-exponential map, applied downstream, removes the bend of the cha
 
 Every block is a transistor circuit, the controller is synthesised to the PDK's standard
 cells and simulated as those cells with junction areas, and the capacitor array is drawn and
-signed off on its extraction. The Python model, the controller's logic bench and its
-OpenROAD flow are not written yet (see `signoff/pending`).
+signed off on its extraction. The controller is also placed and routed on its own by the
+kit's stock OpenROAD flow (`make flow`). The Python model and the controller's logic bench
+are not written yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -66,7 +67,19 @@ array. Nothing is signed off while the converter is open.
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
 | model_sndr, model_agreement, model_dnl | | | | | not built |
-| logic_bench, logic_routing, logic_setup, logic_hold | | | | | not built |
+| logic_bench | | | | | not built |
+| logic_routing, flow.violations | 0 | 0 | | | met, flow bench run (see below) |
+| logic_setup, flow.setup_slack_ns | 0 ns | 0.193 | | | met, worst of the flow's own slow and fast corners |
+| logic_hold, flow.hold_slack_ns | 0 ns | 0.256 | | | met, worst of the flow's own slow and fast corners |
+
+The flow rows come from the flow bench's own runs (`signoff sim signoff/tdc.toml flow --corner
+tt --samples 0`) on the revision that added it, not from the clean-clone run. They took
+142 s and 191 s on 2 cores of the shared machine (about 230 CPU-seconds) and gave the same
+figures. The block was routed with no DRC or antenna violation. Its slack is taken
+from OpenSTA on the routed block with its extracted parasitics, one Liberty corner at a time
+(ss at 1.60 V and -40 C, ff at 1.95 V and 100 C) with a 5% derate. The worst setup slack is
+at slow, on the path from start_toggle to CLKC against its bound of one delay-cell period,
+and the worst hold slack is at fast, in the step shift register.
 
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
 with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
@@ -88,6 +101,7 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of `rtl/tdc_ctrl.sv` to sky130_fd_sc_hd |
+| OpenROAD-flow-scripts at `$FLOW_HOME` | the controller's stock flow (`make flow`), platform sky130hd |
 | SKY130 PDK at `$PDK_ROOT` | device models and the standard cells' SPICE |
 | Python 3 with numpy, pytest and gdstk | post-processing, generators, the array's drawing and tests (`requirements.txt`) |
 | matplotlib | the datasheet's plots (`tools/plot_transfer.py`), outside CI |
@@ -102,6 +116,7 @@ The project needs these on the machine:
 | `make sim BENCH=dac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run signoff/tdc.toml`, every row at every corner |
 | `make layout` | draws `tdc_carray` with `tools/draw_carray.py`, signs it off with `signoff run signoff/tdc_carray.toml` (DRC, LVS, extraction and the DAC bench on the extracted array), then runs the `dac` and `speed` benches of the converter on it at slow |
+| `make flow` | the stock OpenROAD flow of `rtl/tdc_ctrl.sv` in `build/flow`, then the routed DRC and antenna violations and the worst setup and hold slack over the slow and fast corners with a 5% derate |
 | `make model`, `make dnl` | not built yet, see `signoff/pending` |
 
 CI (`.ci/run`) installs the Python packages, builds from source (the controller netlist, its
