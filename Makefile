@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
 CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic model dnl clean
+.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow model dnl clean
 
 all: rtl
 
@@ -72,6 +72,10 @@ layout: setup rtl gds
 # controller testbench in Icarus, on the RTL and on the synthesised cells
 logic: build/rtl/tdc_ctrl.v
 	$(PYTHON) benches/logic/run.py --require-pass
+
+# stock OpenROAD flow of the controller, slow and fast corners, in build/flow
+flow:
+	$(PYTHON) tools/flow.py
 
 model dnl:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
