@@ -41,6 +41,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_false_path -setup -from [get_clocks sampled] -to [get_clocks timeout]
 set_false_path -setup -from [get_clocks timeout] -to [get_clocks sampled]
 
+# A second edge can meet the time-out at any instant, because the two come from different
+# inputs. The time-out flop then takes either the lone edge or the sample, and both read
+# with the right sign, so UP, DN and SAMPLED get no timing check into it. UP keeps its
+# check into lone_up, where it has been steady for the whole time-out.
+set_false_path -from [get_ports {up down}] -to [get_pins {timed_out*/D}]
+set_false_path -from [get_clocks sampled] -to [get_pins {timed_out*/D}]
+
 # VALID is idle at a start, because its last edge came before the previous end phase.
 # Its thirteenth edge in a frame lands on the start, so we drop that removal check.
 set_false_path -hold -from [get_clocks {sampled timeout}] -to [get_clocks valid]
@@ -53,8 +60,8 @@ set_input_delay -max [expr {$decision - 0.17}] -clock valid [get_ports outp]
 set_input_delay -min $cell_fast -clock valid [get_ports outp]
 set_input_delay -max $cell_slow -clock valid [get_ports dly]
 set_input_delay -min $cell_fast -clock valid [get_ports dly]
-set_input_delay -max 0.5 -clock timeout [get_ports up]
-set_input_delay -min 0.0 -clock timeout [get_ports up]
+set_input_delay -max 0.5 -clock timeout [get_ports {up down}]
+set_input_delay -min 0.0 -clock timeout [get_ports {up down}]
 
 # asynchronous inputs
 # RST_N and RANGE come from the buck controller's own clock. No event clock edge falls near
@@ -87,7 +94,7 @@ set_output_delay -min 0.0 -clock endd [get_ports {dout[*] ovr rng}]
 # VALID, ENDA and ENDD arrive through the clock buffers of the top level. The other inputs
 # come straight from analog blocks, whose edges we bound at 0.4 ns (an assumed value).
 # Every output drives a buffer next to its block, about 2 fF of pin and 3 fF of wire.
-set_input_transition 0.4 [get_ports {rst_n range_in sampled timeout up outp dly}]
+set_input_transition 0.4 [get_ports {rst_n range_in sampled timeout up down outp dly}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports valid]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports {enda endd}]
 set_load 0.005 [all_outputs]
