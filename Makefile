@@ -12,7 +12,7 @@ CELLS := build/rtl/cells.spice
 all: rtl
 
 setup:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 	@for tool in ngspice yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
@@ -69,8 +69,22 @@ layout: setup rtl gds
 	signoff run -j 2 signoff/tdc_carray.toml
 	signoff sim signoff/tdc.toml dac speed --corner slow --samples 0 --out build/layout/benches
 
-model dnl:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# the model on block runs at CORNER: make model RANGE=coarse CORNER=slow
+# The block runs are the model bench's own, and their parameters are kept per corner.
+RANGE ?= fine
+MODEL_DIR := build/model/$(CORNER)
+MODEL_PARAMETERS := $(MODEL_DIR)/model_parameters.json
+
+$(MODEL_PARAMETERS): $(wildcard spice/*.spice) benches/frontend.spice benches/comparator.spice benches/coupling.spice tdc/blocks.py
+	rm -rf $(MODEL_DIR)/run
+	signoff sim signoff/tdc.toml model --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/run
+	cp $(MODEL_DIR)/run/spec/model/$(CORNER)/model_parameters.json $@
+
+model: setup rtl gds $(MODEL_PARAMETERS)
+	$(PYTHON) -m tdc.model_run sndr $(MODEL_PARAMETERS) $(RANGE)
+
+dnl: setup rtl gds $(MODEL_PARAMETERS)
+	$(PYTHON) -m tdc.model_run dnl $(MODEL_PARAMETERS) doc/model_dnl.csv doc/model_dnl.png
 
 clean:
 	rm -rf build
