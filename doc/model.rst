@@ -1,0 +1,259 @@
+Model
+=====
+
+The model converts a delay the way the converter does, with every parameter taken from
+block runs at the same corner. It lives in ``tdc/model.py``, and ``tdc/blocks.py`` runs the
+blocks and fits their results.
+
+Front end
+---------
+
+START connects side P and STOP connects side N to VREF through its resistor, and both open
+t_rst after the later edge. For a delay dt (STOP minus START) the plates hold
+
+.. math::
+
+   V_P = V_{REF}\,(1 - e^{-(t_{rst} + \max(0,\,u))/\tau_P}), \qquad
+   V_N = V_{REF}\,(1 - e^{-(t_{rst} + \max(0,\,-u))/\tau_N}), \qquad u = dt - t_{skew}
+
+Top-plate sampling adds a Gaussian of sqrt(kT/C_T) to each plate at the corner's
+temperature. A supply step between the two edges moves u by the coupling coefficient times
+the supply at STOP minus the supply at START. The figures below are taken without ripple,
+and ``ripple`` (peak-to-peak at the die, with the ripple bench's 23 MHz and 1 ns edges)
+turns it on.
+
+SAR
+---
+
+Each decision compares V_P - V_N with the comparator offset plus a Gaussian noise drawn per
+decision, and then raises the lower side's next plate (64, 32, ..., 1 units), as the
+controller does. A step is VREF times the plate's units over the side's total C_T. The 127
+switched units of each side are drawn once per converter with the kit's cap_mim_m3_1
+matching, 0.22% for a 2 x 2 um unit. The rest of C_T (ballast, wiring and the comparator
+input) is not drawn.
+
+Parameters
+----------
+
+The model bench runs three decks one after the other on the corner's models and cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Parameters
+   * - front end (``benches/frontend.spice``)
+     - tau_P, tau_N, t_rst and skew of each range, VREF at the die, C_T/C_u from the measured step
+   * - comparator (``benches/comparator.spice``)
+     - offset at 0.3 V common mode, and the .noise estimate of the input-referred noise
+   * - supply coupling (``benches/coupling.spice``)
+     - coupling in ps/mV, and the unit capacitance for kT/C
+
+Each plate alone is fitted with its own tau, t_rst, skew and a common shift, and only the
+ratio tau_P/tau_N is kept from that fit, because the plates alone fit the single exponential
+less well than their difference does. tau, t_rst and skew then come from a fit of the plate
+difference with that ratio held. The comparator noise is a .noise estimate, because ngspice
+devices are silent in transient, so every noise figure of the model is an estimate as well.
+
+Note that the coupling deck steps VDD at the die by 10 mV midway between the two edges,
+0.25 ns before STOP. The PFD's own supply filter holds most of that step off the edge path,
+so the coefficient is small. A step long before the edges would give the unfiltered
+sensitivity, which the model does not use.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - sndr_db
+     - fine range, a 1.8 ns peak-to-peak sinusoidal delay, 4096 samples with 67 cycles, codes
+       through the inverse map, signal power against every other bin but DC
+   * - dnl_lsb, inl_lsb
+     - fine range, a ramp of 1/64 LSB steps over ±0.95 ns, each code's width against the
+       width that the map assigns to it (the histogram scaled to the same total), in LSB of that code
+   * - dense_error_fine_lsb, dense_error_coarse_lsb
+     - the same ramp in each range, error of every point after the map and an endpoint fit
+       through the first and last points, in LSB of the range (7.8125 ps and 31.25 ps)
+   * - dense_error_lsb
+     - the worse of the two ranges
+   * - centre_error_fine_lsb, centre_error_coarse_lsb
+     - as the dense error, for the mean delay of each full code, so quantization is left out
+
+The seed is SIGNOFF_SEED when the bench runs in a mismatch sample, and a fixed constant
+otherwise. The mismatch draw of the capacitors is the model's own, and the comparator
+offset is that of the comparator deck in the same sample.
+
+Note that the dense error includes the quantization of every point. At the ends of the
+range a fine code is about 1.4 to 1.6 LSB wide over the corners, so an ideal converter
+with these gains already reads near 1.5 LSB. The centre error shows what is left once the
+quantization is taken out.
+
+Results
+-------
+
+These are model figures on schematic block runs (the capacitor array extracted from its
+drawn layout), from ``signoff sim signoff/tdc.toml model --corner tt|slow|fast --samples 0``
+on commit b05518e, with the fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - sndr_db
+     - at least 44 dB (tt, slow)
+     - 45.91
+     - 44.20
+     - 46.99
+   * - dnl_lsb (stretch)
+     - 0.5 LSB (tt)
+     - 0.076
+     - 0.049
+     - 0.092
+   * - inl_lsb
+     -
+     - 0.286
+     - 0.254
+     - 0.472
+   * - dense_error_fine_lsb
+     -
+     - 1.146
+     - 1.763
+     - 1.551
+   * - dense_error_coarse_lsb
+     -
+     - 1.514
+     - 1.607
+     - 1.276
+   * - dense_error_lsb
+     - 1.5 LSB
+     - 1.514
+     - 1.763
+     - 1.551
+   * - centre_error_fine_lsb
+     -
+     - 0.347
+     - 0.346
+     - 0.417
+   * - centre_error_coarse_lsb
+     -
+     - 0.118
+     - 0.127
+     - 0.181
+
+The parameters that the same runs used:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - tau_P / tau_N, fine (ns)
+     - 2.271 / 2.280
+     - 2.961 / 2.975
+     - 1.728 / 1.735
+   * - tau_P / tau_N, coarse (ns)
+     - 10.745 / 10.764
+     - 14.143 / 14.169
+     - 8.149 / 8.158
+   * - t_rst, fine / coarse (ps)
+     - 368 / 406
+     - 509 / 474
+     - 316 / 383
+   * - skew, fine / coarse (ps)
+     - 2.2 / 1.3
+     - 3.7 / 1.1
+     - 1.9 / 0.5
+   * - M, fine / coarse
+     - 276.8 / 312.9
+     - 269.4 / 308.9
+     - 276.9 / 316.5
+   * - C_T/C_u, fine
+     - 325.5
+     - 319.8
+     - 332.3
+   * - worst residual of the difference fit, fine / coarse (mV)
+     - 0.85 / 0.13
+     - 1.30 / 0.21
+     - 0.77 / 0.29
+   * - comparator offset (mV)
+     - -0.039
+     - -0.039
+     - -0.039
+   * - comparator noise, .noise estimate (uV rms)
+     - 129.7
+     - 102.9
+     - 160.4
+   * - supply coupling (ps/mV)
+     - -0.0041
+     - -0.0093
+     - -0.0025
+   * - unit capacitance (fF)
+     - 9.245
+     - 11.239
+     - 7.517
+
+The comparator offset is the same at every corner because the nominal offset lies inside
+the comparator deck's last bisection bracket of 0.08 mV, and the deck reports the middle of
+that bracket. M here is C_T/C_u e^(-t_rst/tau) with the model's own fit, and differs by up to
+2% from the single-exponential fit in the map constant note.
+
+The DNL record of the fine range at tt (``make dnl``) is kept with its plot beside this note.
+
+With the third fine strip of side P left out (the planted resistor fault), the same bench
+on a patched copy read tau_P/tau_N of 1.45 and an SNDR of 20.69 dB at tt and 20.82 dB at
+slow.
+
+The agreement bench runs the front-end and comparator decks, the whole converter at the 16
+fine delays (``benches/fine.spice``) and the model at the same delays with no mismatch and
+no noise, and prints the worst code difference.
+
+At tt (``signoff sim signoff/tdc.toml agree --corner tt --samples 0`` on commit b05518e,
+schematic with the extracted array against the model) the worst difference was 1 code, at
+the limit of the specification's ±1 LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay (ps)
+     - Transistors
+     - Model
+   * - -950.0
+     - 32
+     - 33
+   * - -823.3
+     - 43
+     - 44
+   * - -696.7
+     - 54
+     - 55
+   * - -570.0
+     - 66
+     - 66
+   * - -443.3
+     - 78
+     - 79
+   * - -316.7
+     - 91
+     - 92
+   * - -190.0
+     - 106
+     - 105
+   * - -63.3
+     - 120
+     - 120
+   * - +63.3 to +950.0
+     - 135, 150, 163, 177, 189, 201, 212, 222
+     - the same
+
+All the differences are on the negative side, where STOP leads. Six of them put the model
+one code nearer mid-scale and one (-190 ps) one code further out. The transistor codes are
+the same as those of the fine bench's own run at tt.

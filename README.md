@@ -13,8 +13,9 @@ A fixed inverse-exponential map, applied downstream, removes the bend of the cha
 
 Every block is a transistor circuit, the controller is synthesised to the PDK's standard
 cells and simulated as those cells with junction areas, and the capacitor array is drawn and
-signed off on its extraction. The Python model, the controller's logic bench and its
-OpenROAD flow are not written yet (see `signoff/pending`).
+signed off on its extraction. A Python model, fed by block runs at each corner, gives the
+records that are too long for transistors. The controller's logic bench and its OpenROAD
+flow are not written yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -41,7 +42,7 @@ on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 46 min 24 s on 8 cores, 345
 CPU-minutes, with an empty HOME). They are schematic figures (transistors with junction
 areas, the controller as its synthesised cells with junction areas, estimated wire loads
 between blocks) with the capacitor array extracted from its drawn layout. Nothing here comes
-from the model, which is not written yet. The verdicts were SIGNOFF OPEN for the converter,
+from the model, which came later (see `doc/model.rst`). The verdicts were SIGNOFF OPEN for the converter,
 because every row it missed stands on the pending list, and SIGNOFF PASS for the drawn
 array. Nothing is signed off while the converter is open.
 
@@ -65,7 +66,7 @@ array. Nothing is signed off while the converter is open.
 | plate_residue_ripple (own row) | 0.5 mV | | 0.257 | 0.404 | met |
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
-| model_sndr, model_agreement, model_dnl | | | | | not built |
+| model_sndr, model_agreement, model_dnl, model_dense_sweep | | | | | model, not part of this run; see `doc/model.rst` |
 | logic_bench, logic_routing, logic_setup, logic_hold | | | | | not built |
 
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
@@ -89,8 +90,8 @@ The project needs these on the machine:
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of `rtl/tdc_ctrl.sv` to sky130_fd_sc_hd |
 | SKY130 PDK at `$PDK_ROOT` | device models and the standard cells' SPICE |
-| Python 3 with numpy, pytest and gdstk | post-processing, generators, the array's drawing and tests (`requirements.txt`) |
-| matplotlib | the datasheet's plots (`tools/plot_transfer.py`), outside CI |
+| Python 3 with numpy, scipy, pytest and gdstk | post-processing, generators, the model, the array's drawing and tests (`requirements.txt`) |
+| matplotlib | the datasheet's plots (`tools/plot_transfer.py`) and `make dnl`, outside CI |
 
 ## Commands
 
@@ -102,7 +103,8 @@ The project needs these on the machine:
 | `make sim BENCH=dac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run signoff/tdc.toml`, every row at every corner |
 | `make layout` | draws `tdc_carray` with `tools/draw_carray.py`, signs it off with `signoff run signoff/tdc_carray.toml` (DRC, LVS, extraction and the DAC bench on the extracted array), then runs the `dac` and `speed` benches of the converter on it at slow |
-| `make model`, `make dnl` | not built yet, see `signoff/pending` |
+| `make model RANGE=fine CORNER=tt` | runs the model bench's block decks at CORNER once (kept in `build/model/CORNER/`), then prints the model's SNDR for a sinusoidal delay of 0.9 of full scale in RANGE |
+| `make dnl` | the model's DNL and INL of the fine range over a long ramp at CORNER, written to `doc/model_dnl.csv` and `doc/model_dnl.png` |
 
 CI (`.ci/run`) installs the Python packages, builds from source (the controller netlist, its
 cells with junction areas and the array's GDS), runs `make test` and then `signoff run` on
@@ -141,6 +143,8 @@ comparator and startup times come from runs of the revision before it.
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |
+| `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db, dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
+| `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays | error_lsb | 25 min |
 
 The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`) are written by
 `tools/gen_benches.py` from `tdc/stimulus.py`, run at a 100 ps maximum step, and
@@ -157,5 +161,6 @@ committed, and `make test` checks that they are current.
 - `doc/simulation_cost.rst`: where a whole-converter run spends its time, and the simulator
   options that were tried.
 - `doc/attempts.rst`: the recorded attempts on the rows still missed.
+- `doc/model.rst`: the model's equations, where its parameters come from, and its figures.
 - `doc/crossed_corners.rst`: each block's shortest bench at crossings of process, supply,
   temperature and the passives, run once outside CI.

@@ -11,7 +11,7 @@ Figures below come from the clean-clone sign-off run named under each table. The
 is simulated as transistors (schematic, with junction areas and estimated wire loads
 between blocks), the controller as its synthesised sky130_fd_sc_hd cells with junction areas,
 and the capacitor array as extracted from its drawn layout. Nothing here comes from the
-model, which is not written yet. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C
+model, whose figures are in the model note. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C
 high), fast (ff, 1.98 V, 125 C, R and C low), VREF 1.20 V.
 
 ## Key parameters
