@@ -246,7 +246,7 @@ def model_parameters(parameters, range_name, **changes):
     side = parameters["ranges"][range_name]
     values = dict(vref=side["vref"], tau_p=side["tau_p"], tau_n=side["tau_n"], t_rst=side["t_rst"],
                   skew=side["skew"], ratio=side["ratio"], unit_farad=parameters["unit_farad"],
-                  offset=parameters["offset"], noise=parameters["noise_estimate"],
+                  offset=parameters["offset"], noise_estimate=parameters["noise_estimate"],
                   temperature=parameters["temperature"], coupling=parameters["coupling"])
     values.update(changes)
     return model.Parameters(**values)

@@ -29,7 +29,9 @@ RAMP_SPAN = 0.95
 
 @dataclass
 class Parameters:
-    """One range at one corner. Times in s, voltages in V, coupling in s/V."""
+    """One range at one corner. Times in s, voltages in V, coupling in s/V. The comparator
+    noise is the .noise estimate of its input-referred noise, drawn at every decision, and
+    thermal turns it and kT/C on together."""
     vref: float
     tau_p: float
     tau_n: float
@@ -38,7 +40,7 @@ class Parameters:
     ratio: float
     unit_farad: float
     offset: float
-    noise: float
+    noise_estimate: float
     temperature: float
     coupling: float
     ripple: float = 0.0
@@ -110,7 +112,7 @@ class Converter:
         difference = plate_p - plate_n
         codes = np.zeros(len(delays), dtype=int)
         for decision in range(BITS):
-            noise = self.rng.normal(0.0, p.noise, len(delays)) if p.thermal else 0.0
+            noise = self.rng.normal(0.0, p.noise_estimate, len(delays)) if p.thermal else 0.0
             above = difference - p.offset + noise > 0
             codes |= above.astype(int) << (BITS - 1 - decision)
             if decision < len(PLATE_UNITS):

@@ -14,7 +14,7 @@ def ideal_parameters(**changes):
     """Parameters whose M equals the fine map constant, with every random term at zero."""
     values = dict(vref=1.2, tau_p=TAU, tau_n=TAU, t_rst=T_RST, skew=0.0,
                   ratio=CONSTANT * math.exp(T_RST / TAU), unit_farad=9.5e-15, offset=0.0,
-                  noise=0.0, temperature=0.0, coupling=0.0, mismatch=False, thermal=True)
+                  noise_estimate=0.0, temperature=0.0, coupling=0.0, mismatch=False, thermal=True)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -99,14 +99,14 @@ def test_supply_difference_between_edges():
 
 def test_random_terms_at_zero_give_the_quantizer():
     delays = np.linspace(-0.95e-9, 0.95e-9, 301)
-    codes = converter(mismatch=False, temperature=0.0, noise=0.0).convert(delays)
+    codes = converter(mismatch=False, temperature=0.0, noise_estimate=0.0).convert(delays)
     assert list(codes) == [expected_code(delay) for delay in delays]
 
 
 def test_random_terms_move_codes():
     delays = np.linspace(-0.95e-9, 0.95e-9, 301)
     quiet = converter().convert(delays)
-    noisy = converter(noise=2e-3, temperature=300.0, mismatch=True).convert(delays)
+    noisy = converter(noise_estimate=2e-3, temperature=300.0, mismatch=True).convert(delays)
     assert np.any(quiet != noisy)
 
 
