@@ -58,6 +58,14 @@ constant cannot rescue the row either: with the codes of the clean-clone run of 
 2f2107e, 240 gives 1.91 LSB at slow but 2.76 at fast, and every value from 260 to 276 leaves
 slow above 2.3 LSB.
 
+The controller change of commit 2ddd225 (the release of RST_N runs the end phase, and DN
+enters the time-out) was no attempt on this row, but it moved single codes. Its clean-clone
+sign-off run reads 0.916 LSB at tt, which meets the row there, 2.701 at slow and 1.204 at
+fast. At slow the last two codes are 192 and 202, a step of 10 where 8 or 9 are due, and
+the endpoint fit through 202 puts the delay before it at -2.70 LSB. A code at the ends of
+the slow range is about 1.65 LSB wide, so one code more or less at an endpoint moves the
+whole fit by that much.
+
 ripple at slow
 --------------
 
@@ -85,16 +93,24 @@ ripple at slow
    ripple at zero were made at a 1 ns maximum step, whose step error is of the same size, so
    they do not rule the ripple out after all. The path is not found yet.
 
-The row stays on the pending list with its best figure, a spread of 2 at slow (0 at fast).
+4. Met in the clean-clone sign-off run of commit 2ddd225: spread 1 at slow (169 to 170)
+   and 0 at fast. That commit changed the controller alone. The release of RST_N now runs
+   the end phase, with two periods of top-plate reset, before ARM rises, so the first
+   sample after the bench's reset starts from the same state as the others. Which sample
+   read 171 in the runs before is not recorded here, so this is the likely cause, not a
+   separated one. The row is met and has left the pending list.
 
 CI time
 -------
 
 CI may take 150 CPU-minutes, so that it finishes within 120 minutes on a two-core machine.
 It takes more than twice that: the clean-clone run of commit b6b4201 took 345 CPU-minutes
-(46 min 24 s on 8 cores). A 16-conversion whole-converter run costs about 20 minutes of CPU,
-and CI runs 19 whole-converter decks (the fine bench at three corners and five seeds, coarse
-and edges at three corners, ripple at two and speed at three).
+(46 min 24 s on 8 cores), and the run of commit 2ddd225, with the model, agreement, logic and
+flow benches added, took 389 CPU-minutes (56 min 46 s). A 16-conversion whole-converter run
+costs about 20 minutes of CPU, and CI runs 20 whole-converter decks (the fine bench at three
+corners and five seeds, coarse and edges at three corners, ripple at two, speed at three and
+the agreement bench at tt). The model bench adds about 3 CPU-minutes at each of its three
+corners and again at two under its planted fault, and the flow about 4.
 
 1. Simulator options on a three-conversion deck of the first cut: bypass, looser truncation
    and reltol, rshunt, gear integration, itl4 and abstol. Every option that cut the
@@ -108,4 +124,4 @@ and edges at three corners, ripple at two and speed at three).
 The row is out of reach with this specification. Device evaluation is three quarters of the
 analysis time and scales with the transistor count, the step is set by the circuit's own
 activity, and the controller, simulated as sky130_fd_sc_hd cells with junction areas, holds
-most of the transistors. The rows that the specification asks for need the 19 runs.
+most of the transistors. The rows that the specification asks for need the 20 runs.

@@ -49,7 +49,8 @@ Findings on the plan
      - serious
      - RANGE is registered on ENDD, during the reset phase, and the switches follow the
        register.
-     - ``edges`` (RANGE is static there); logic bench with random RANGE changes not built yet
+     - ``edges`` (RANGE is static there); the logic bench, with about 2,600 RANGE changes
+       at random times in each of its two passes
    * - D6
      - Delay of +30 ns every period: the next STOP pairs with the next START and the codes
        alternate with the wrong sign.
@@ -60,8 +61,11 @@ Findings on the plan
    * - D7
      - Power-up with UP high. RST_N only returned the logic to idle, so TOPP charged to VREF.
      - minor
-     - RST_N low forces ARM low, RSTTOP on and the bottom plates to VSS.
-     - ``edges`` case 7 (RST_N in a sample); Icarus reset test not built yet
+     - RST_N low forces ARM low, RSTTOP on and the bottom plates to VSS, and its release
+       runs the end phase before ARM rises.
+     - ``edges`` case 7 (RST_N in a sample) and the repeat after a RST_N pulse; the logic
+       bench's reset test (no unknown or floating output at power-up, 1 ns into a RST_N
+       pulse or 1 ns after it)
    * - D8
      - Supply ringing of the bench package at 503 MHz moves a six-stage edge path by 15 to
        35 ps between START and STOP.
@@ -124,7 +128,7 @@ Findings of the second review
        because the endpoint fit moves with the last point.
      - serious
      - A dense sweep on the model over every code used, with the same map and fit.
-     - model not built yet
+     - ``model_dense_sweep`` (model bench, every corner)
    * - R5
      - The range steering gates sat in the timing path on raw VDD and moved the delay by
        12 ps on a ripple edge.
@@ -190,7 +194,7 @@ of single blocks and cut-down decks. Five serious faults were found.
        through clock buffers.
      - ``dout_decisions`` rows (fine, coarse, five seeds): conversions whose DOUT differs
        from the decisions read at each rising VALID; the speed bench at tt rerun at a 20 ps
-       maximum step
+       maximum step; the logic bench (DOUT against a reference model)
    * - C5
      - The kit's cell netlists carry no junction areas, and minimum cells drove analog
        nets (RSTTOP from o21ai_0, CLKC from nor4_1, P and N plate controls from different
@@ -204,26 +208,33 @@ of single blocks and cut-down decks. Five serious faults were found.
 Status of the covers
 --------------------
 
-From the clean-clone sign-off run named in the README (commit b6b4201, schematic, with the
-array extracted from its layout), and the runs the notes in ``doc/failures`` name:
+From the clean-clone sign-off run named in the README (commit 2ddd225, schematic, with the
+array extracted from its layout; the model on block runs of the same run), and the runs
+the notes in ``doc/failures`` name:
 
 - D1 and D3: the gain is centred so that +-1 ns at the fast corner reads within 1 to 254 in
-  both ranges (121 and 123 codes from mid-scale in the frontend bench).
+  both ranges (fine 11 to 245 and coarse 9 to 246 at +-0.95 of full scale).
 - D2 and D11: at slow +-0.95 ns uses about +-74 codes, up from +-51. The coarse row is met at
-  every corner. The fine row reads 2.167 LSB at slow and 1.815 at tt and is reported out of
-  reach after four attempts. The 120 pF PFD supply filter narrowed the spread of M over the
-  corners from 10% to 5%.
+  every corner. The fine row reads 0.916 LSB at tt, 2.701 at slow and 1.204 at fast, and is
+  reported out of reach after four attempts. The model's SNDR is 45.91 dB at tt and 44.20 dB
+  at slow, so the slow corner meets 44 dB by 0.2 dB, as the plan expected. The 120 pF PFD
+  supply filter narrowed the spread of M over the corners from 10% to 5%.
 - D4, D6, D7, R1, R2 and R3: the edges bench's cases 0 to 8 at every corner. The repeat of
-  the first delay after a RST_N pulse (C1) has its own row and reads one code off at slow.
-- D8 and R5: the ripple spread at slow is 2. The held plate difference moves by 5.6 mV with
-  the ripple's phase at slow, and the path is not found.
+  the first delay after a RST_N pulse (C1) has its own row and reads one code off at tt,
+  where the first sample after power-up is the odd one. The logic bench's reset test
+  passes on the RTL and on the synthesised cells.
+- D5: the logic bench, with RANGE changes at random times, reads no failure.
+- D8 and R5: the ripple spread is 1 at slow and 0 at fast, which meets the row.
 - D9 and D10: the comparator offset sigma is 1.82 mV over 30 seeds against the 1.5 mV of the
-  budget, traded for power (the comparator note on the weak tail).
-- C1: the plate residue rows, now met with the supply ripple on as well (the comparator
-  pair's well is filtered); C4: the DOUT-against-decisions rows (zero at every corner and
-  seed), and the speed bench at tt rerun at a 20 ps maximum step (plain ngspice on the deck
-  of the clean-clone run of commit 2f2107e) reads the same codes, 128, 127 and 218, with DOUT
-  equal to the decisions; a fine run at 20 ps was started and stopped unfinished after 65
-  minutes of CPU; C2: the frontend bench; C3: the comparator bench's kickback figures (at most
-  0.03 mV); C5: every whole-converter bench runs on the annotated cells.
-- D5 and R4: the logic bench and the model are not built yet.
+  budget, traded for power (the comparator note on the weak tail). The five mismatch runs of
+  the fine bench read 0.897 to 0.960 LSB.
+- C1: the plate residue rows, met with the supply ripple on as well (the comparator pair's
+  well is filtered); C4: the DOUT-against-decisions rows (zero at every corner and seed),
+  the logic bench, and the speed bench at tt rerun at a 20 ps maximum step (plain ngspice on
+  the deck of the clean-clone run of commit 2f2107e) reads the same codes, 128, 127 and 218,
+  with DOUT equal to the decisions; a fine run at 20 ps was started and stopped unfinished
+  after 65 minutes of CPU; C2: the frontend bench; C3: the comparator bench's kickback
+  figures (at most 0.03 mV); C5: every whole-converter bench runs on the annotated cells.
+- R4: the model's dense sweep reads 1.514 LSB at tt, 1.763 at slow and 1.551 at fast against
+  1.5, because every point's quantization counts and the end codes are 1.4 to 1.6 LSB wide.
+  The code centres err by at most 0.42 LSB.

@@ -96,7 +96,8 @@ Results
 
 These are model figures on schematic block runs (the capacitor array extracted from its
 drawn layout), from ``signoff sim signoff/tdc.toml model --corner tt|slow|fast --samples 0``
-on commit b05518e, with the fixed seed.
+on commit b05518e, with the fixed seed. The clean-clone sign-off run of commit 2ddd225 gave
+the same figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +217,9 @@ The agreement bench runs the front-end and comparator decks, the whole converter
 fine delays (``benches/fine.spice``) and the model at the same delays with no mismatch and
 no noise, and prints the worst code difference.
 
-At tt (``signoff sim signoff/tdc.toml agree --corner tt --samples 0`` on commit b05518e,
-schematic with the extracted array against the model) the worst difference was 1 code, at
-the limit of the specification's ±1 LSB:
+In the clean-clone sign-off run of commit 2ddd225 (schematic with the extracted array
+against the model, tt) the worst difference was 1 code, at the limit of the
+specification's ±1 LSB:
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +228,7 @@ the limit of the specification's ±1 LSB:
      - Transistors
      - Model
    * - -950.0
-     - 32
+     - 33
      - 33
    * - -823.3
      - 43
@@ -245,15 +246,38 @@ the limit of the specification's ±1 LSB:
      - 91
      - 92
    * - -190.0
-     - 106
+     - 105
      - 105
    * - -63.3
      - 120
      - 120
-   * - +63.3 to +950.0
-     - 135, 150, 163, 177, 189, 201, 212, 222
-     - the same
+   * - +63.3
+     - 135
+     - 135
+   * - +190.0
+     - 150
+     - 150
+   * - +316.7
+     - 163
+     - 163
+   * - +443.3
+     - 177
+     - 177
+   * - +570.0
+     - 189
+     - 189
+   * - +696.7
+     - 200
+     - 201
+   * - +823.3
+     - 211
+     - 212
+   * - +950.0
+     - 222
+     - 222
 
-All the differences are on the negative side, where STOP leads. Six of them put the model
-one code nearer mid-scale and one (-190 ps) one code further out. The transistor codes are
-the same as those of the fine bench's own run at tt.
+The model reads one code higher than the transistors at six delays, four where STOP leads
+and two where START leads (+696.7 and +823.3 ps), and never lower. The
+transistor codes are the same as those of the fine bench in the same run. The first run of
+the bench, on commit b05518e before the controller's reset release changed, also read 1
+code, with the differences at seven negative delays.

@@ -1,0 +1,75 @@
+Controller flow
+===============
+
+The controller (``rtl/tdc_ctrl.sv``) is placed and routed on its own by the kit's stock
+OpenROAD-flow-scripts on sky130hd. ``tools/flow.py`` runs the flow with
+``flow/config.mk`` in a work folder of its own (``build/flow`` for ``make flow``, the run
+folder under sign-off), and then times the routed block with OpenSTA once at each corner.
+It prints the routed DRC and antenna violations and the worst setup and hold slack, and it
+stops with an error when the flow fails or a report is missing.
+
+Event clocks
+------------
+
+The controller has no clock. Every register is clocked by the event that it records, so
+the constraints (``flow/constraint.sdc``) give each event a clock whose period is the
+spacing that the analog timing gives at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Registers
+   * - valid
+     - 7.69 ns (13 a sample)
+     - the decision shift register; the code latches through a generated clock on their
+       enables, added once the tree is built
+   * - sampled, timeout
+     - 100 ns
+     - start toggle; timeout also clocks the lone-edge flags
+   * - enda
+     - 100 ns, one cell period after the last decision
+     - result register
+   * - endd
+     - 100 ns, two cell periods after ENDA
+     - end toggle, range register, release of a reset
+
+The decisions come about 7.9 ns apart at slow (a 75 ns conversion in the speed bench, less
+about 12 ns of end phase and re-arm), so we run VALID slightly faster, at 13 edges a
+sample, which makes every pair of clocks repeat once a sample. OUTP is an input delay
+against VALID with a 0.17 ns lead, smaller than the 0.30 to 0.46 ns that the comparator
+bench reads, to cover the wires. The plates, ENDIN and CLKC must follow their event within
+one cell period. RST_N and RANGE come from the system's own clock and get only a bound on
+their spread into the registers.
+
+A second edge can meet the time-out at any instant. The time-out flop then takes either
+the lone edge or the sample, and both read with the right sign, so UP, DN and SAMPLED have
+no timing check into that flop. A code latch that is still open when OUTP settles shows
+zero slack in OpenSTA, so the slack script counts the time it can still borrow before the
+latch closes.
+
+Corners
+-------
+
+The flow repairs and times the slow and fast corners with a 5% derate on cell and net
+delays. The kit has Liberty views at ss, 1.60 V and -40 C and at ff, 1.95 V and 100 C,
+which are the nearest to the converter's slow (1.62 V, -40 C) and fast (1.98 V, 125 C)
+corners. OpenSTA reads one corner a session, because a generated clock's latency mixes
+corners otherwise.
+
+Flow settings that differ from the stock ones
+---------------------------------------------
+
+- ``CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay``. With the
+  default arguments TritonCTS split ENDD into a register tree and a two-sink tree that it
+  took for macros, balanced them with 365 delay buffers, and detailed placement then
+  failed (DPL-0036).
+- The latch-enable clock is created only after the tree is built. Created earlier, it made
+  TritonCTS buffer the decision nets as clock nets, and the post-tree ``repair_timing``
+  stopped on an assertion in OpenSTA.
+- ``SKIP_CTS_REPAIR_TIMING = 1``, with ``flow/post_cts.tcl`` reading the constraints again
+  and repairing timing once the tree exists.
+
+``make lvs`` of the flow fails as installed and is not run. The routed block is not part
+of the converter's layout, because only the capacitor array is drawn.

@@ -37,59 +37,58 @@ delay cell of that many periods.
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit b6b4201 (`signoff run -j 8`
-on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 46 min 24 s on 8 cores, 345
-CPU-minutes, with an empty HOME). They are schematic figures (transistors with junction
-areas, the controller as its synthesised cells with junction areas, estimated wire loads
-between blocks) with the capacitor array extracted from its drawn layout. Nothing here comes
-from the model, which came later (see `doc/model.rst`). The verdicts were SIGNOFF OPEN for the converter,
-because every row it missed stands on the pending list, and SIGNOFF PASS for the drawn
-array. Nothing is signed off while the converter is open.
+All figures come from one clean-clone run of `.ci/run` on commit 2ddd225 (`signoff run -j 8`
+on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 56 min 46 s on 8 cores, 389
+CPU-minutes, with an empty HOME). Transistor figures are schematic (transistors with
+junction areas, the controller as its synthesised cells with junction areas, estimated wire
+loads between blocks) with the capacitor array extracted from its drawn layout. Model
+figures come from the Python model on that run's own block runs at the same corner. The
+verdicts were SIGNOFF FAIL for the converter, only because the ripple row was met while it
+still stood on the pending list (the row has been taken off since), and SIGNOFF PASS for the
+drawn array. Every other row that the converter missed stands on the pending list, so it is
+open, and nothing is signed off while it is.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, fine.bad_codes | 0 | 0 | | | met |
 | function, fine.bad_codes | 0 | 0 | 0 | 0 | met |
-| linearity_fine, fine.error_lsb | 1.5 LSB | 1.815 | 2.167 | 1.012 | missed at tt and slow, out of reach after four attempts (D2) |
+| linearity_fine, fine.error_lsb | 1.5 LSB | 0.916 | 2.701 | 1.204 | missed at slow, out of reach after four attempts (D2) |
 | linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.835 | met |
-| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 0.702 to 1.422 | | | met |
-| conversion_time, speed.conv_ns | 100 ns | 54.74 | 75.17 | 51.57 | met, extracted array |
-| ripple, ripple.spread_lsb | 1 LSB | | 2 | 0 | missed at slow after three attempts |
+| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 0.897 to 0.960 | | | met |
+| conversion_time, speed.conv_ns | 100 ns | 53.72 | 73.90 | 50.94 | met, extracted array |
+| ripple, ripple.spread_lsb | 1 LSB | | 1 | 0 | met |
 | dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.042 to 0.089 | | | met, extracted array |
-| power, fine.power_uw | 300 uW | 296.2 | | | met |
+| power, fine.power_uw | 300 uW | 297.1 | | | met |
 | startup, startup.delay_ns | 10 ns | 2.61 | 3.238 | 2.68 | met |
+| model_sndr, model.sndr_db | 44 dB | 45.91 | 44.20 | | met, model |
+| model_agreement, agree.error_lsb | 1 LSB | 1 | | | met, model against schematic |
+| model_dnl (stretch), model.dnl_lsb | 0.5 LSB | 0.076 | | | met, model |
 | comparator_offset (stretch), sigma of 30 seeds | 3 mV | 1.82 | | | met |
+| logic_bench, logic.failures | 0 | 0 | | | met, RTL and synthesised cells in Icarus |
+| logic_routing, flow.violations | 0 | 0 | | | met, stock OpenROAD flow |
+| logic_setup, flow.setup_slack_ns | 0 ns | 0.130 | | | met, worst of the flow's slow and fast corners |
+| logic_hold, flow.hold_slack_ns | 0 ns | 0.255 | | | met, worst of the flow's slow and fast corners |
 | edges (own row), edges.bad_codes | 0 | 0 | 0 | 0 | met |
-| reset_repeat (own row), edges.repeat_codes | 0 | 0 | 1 | 0 | missed at slow |
-| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.184 | 0.196 | 0.291 | met |
-| plate_residue_coarse (own row) | 0.5 mV | 0.168 | 0.225 | 0.374 | met |
-| plate_residue_ripple (own row) | 0.5 mV | | 0.257 | 0.404 | met |
+| reset_repeat (own row), edges.repeat_codes | 0 | 1 | 0 | 0 | missed at tt |
+| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.171 | 0.194 | 0.347 | met |
+| plate_residue_coarse (own row) | 0.5 mV | 0.172 | 0.184 | 0.423 | met |
+| plate_residue_ripple (own row) | 0.5 mV | | 0.246 | 0.274 | met |
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
-| model_sndr, model_agreement, model_dnl, model_dense_sweep | | | | | model, not part of this run; see `doc/model.rst` |
-| logic_routing, flow.violations | 0 | 0 | | | met, flow bench run (see below) |
-| logic_setup, flow.setup_slack_ns | 0 ns | 0.193 | | | met, worst of the flow's own slow and fast corners |
-| logic_hold, flow.hold_slack_ns | 0 ns | 0.256 | | | met, worst of the flow's own slow and fast corners |
-
-The flow rows come from the flow bench's own runs (`signoff sim signoff/tdc.toml flow --corner
-tt --samples 0`) on the revision that added it, not from the clean-clone run. They took
-142 s and 191 s on 2 cores of the shared machine (about 230 CPU-seconds) and gave the same
-figures. The block was routed with no DRC or antenna violation. Its slack is taken
-from OpenSTA on the routed block with its extracted parasitics, one Liberty corner at a time
-(ss at 1.60 V and -40 C, ff at 1.95 V and 100 C) with a 5% derate. The worst setup slack is
-at slow, on the path from start_toggle to CLKC against its bound of one delay-cell period,
-and the worst hold slack is at fast, in the step shift register.
+| model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.514 | 1.763 | 1.551 | missed, model |
 
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
 with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
-planted layout fault was caught by LVS. The planted circuit fault in the DAC drivers was
-caught by the dac_mismatch row. The comparator bench's .noise estimate of the integration
-phase is 130 uV rms input-referred at tt (seed 1 of the same run); it is an estimate,
-because ngspice devices are silent in transient. The front-end figures (tau, t_rst, M and
-the error after the map for each range) are in `doc/map_constant.rst`, and the transfer
-curves and the error after the map in `doc/fine_transfer.png` and `doc/coarse_transfer.png`.
-The rows still missed, with their attempts, are in `doc/attempts.rst`, and CI's CPU time,
-more than twice the 150 CPU-minutes it may take, is explained in `doc/simulation_cost.rst`.
+planted layout fault was caught by LVS. The three planted faults of the converter were
+caught: the DAC-driver slip by dac_mismatch, the dropped fine resistor strip by model_sndr
+(the model bench read about 20.7 dB on a patched copy) and the decision stored in the wrong
+bit by the logic bench. The comparator noise that the model uses is a .noise estimate of the
+integration phase, 129.7 uV rms input-referred at tt, because ngspice devices are silent in
+transient. The key parameters over the corners, the transfer curves and the model's curves
+are in `doc/datasheet.md`, the model in `doc/model.rst` and the controller's flow in
+`doc/flow.rst`. The rows still missed, with their attempts, are in `doc/attempts.rst`, and
+CI's CPU time, more than twice the 150 CPU-minutes it may take, is explained there and in
+`doc/simulation_cost.rst`.
 
 ## Tools
 
@@ -100,10 +99,11 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of `rtl/tdc_ctrl.sv` to sky130_fd_sc_hd |
+| Icarus Verilog 13 | the controller's logic bench (`make logic`) |
 | OpenROAD-flow-scripts at `$FLOW_HOME` | the controller's stock flow (`make flow`), platform sky130hd |
 | SKY130 PDK at `$PDK_ROOT` | device models and the standard cells' SPICE |
 | Python 3 with numpy, scipy, pytest and gdstk | post-processing, generators, the model, the array's drawing and tests (`requirements.txt`) |
-| matplotlib | the datasheet's plots (`tools/plot_transfer.py`) and `make dnl`, outside CI |
+| matplotlib | the datasheet's plots (`tools/plot_transfer.py`, `tools/plot_sndr.py`) and `make dnl` |
 
 ## Commands
 
@@ -115,6 +115,7 @@ The project needs these on the machine:
 | `make sim BENCH=dac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run signoff/tdc.toml`, every row at every corner |
 | `make layout` | draws `tdc_carray` with `tools/draw_carray.py`, signs it off with `signoff run signoff/tdc_carray.toml` (DRC, LVS, extraction and the DAC bench on the extracted array), then runs the `dac` and `speed` benches of the converter on it at slow |
+| `make logic` | the controller's Icarus testbench against its reference model, on the RTL and on the synthesised cells |
 | `make flow` | the stock OpenROAD flow of `rtl/tdc_ctrl.sv` in `build/flow`, then the routed DRC and antenna violations and the worst setup and hold slack over the slow and fast corners with a 5% derate |
 | `make model RANGE=fine CORNER=tt` | runs the model bench's block decks at CORNER once (kept in `build/model/CORNER/`), then prints the model's SNDR for a sinusoidal delay of 0.9 of full scale in RANGE |
 | `make dnl` | the model's DNL and INL of the fine range over a long ramp at CORNER, written to `doc/model_dnl.csv` and `doc/model_dnl.png` |
@@ -158,6 +159,8 @@ comparator and startup times come from runs of the revision before it.
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |
 | `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db, dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
 | `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays | error_lsb | 25 min |
+| `logic` | `tdc_ctrl` in Icarus against a reference model of one conversion, with the analog blocks as behavioural delays: 4,000 random conversions a pass with lone edges, second edges near the time-out, RST_N pulses and RANGE changes at random times, and a reset test that fails on any unknown or floating output; once on the RTL and once on the synthesised cells | failures | 15 s |
+| `flow` | the stock OpenROAD flow of `tdc_ctrl` on sky130hd, then OpenSTA on the routed block at its slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns | 3 to 4 min on 2 threads |
 
 The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`) are written by
 `tools/gen_benches.py` from `tdc/stimulus.py`, run at a 100 ps maximum step, and
@@ -170,10 +173,13 @@ committed, and `make test` checks that they are current.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/map_constant.rst`: how the map constant of each range was chosen.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
-- `doc/datasheet.md`: key parameters over the corners and the transfer curves.
+- `doc/datasheet.md`: key parameters over the corners, the transfer curves and the model's
+  curves.
 - `doc/simulation_cost.rst`: where a whole-converter run spends its time, and the simulator
   options that were tried.
 - `doc/attempts.rst`: the recorded attempts on the rows still missed.
 - `doc/model.rst`: the model's equations, where its parameters come from, and its figures.
+- `doc/flow.rst`: the controller's stock flow, its event clocks and the flow settings that
+  differ from the stock ones.
 - `doc/crossed_corners.rst`: each block's shortest bench at crossings of process, supply,
   temperature and the passives, run once outside CI.

@@ -5,57 +5,121 @@ edge (STOP) into an 8-bit offset-binary code at 10 MS/s. The delay charges the t
 of a capacitor DAC through res_high_po resistors toward VREF, and an asynchronous SAR converts
 their difference with steps divided from the same VREF. A fixed inverse-exponential map,
 applied downstream, removes the bend of the charging curve, so the converter needs no time
-reference: spread in R or C only changes its gain.
+reference: spread in R or C only changes its gain. RANGE selects ±1 ns (7.8125 ps LSB) or
+±4 ns (31.25 ps LSB).
 
-Figures below come from the clean-clone sign-off run named under each table. The converter
-is simulated as transistors (schematic, with junction areas and estimated wire loads
-between blocks), the controller as its synthesised sky130_fd_sc_hd cells with junction areas,
-and the capacitor array as extracted from its drawn layout. Nothing here comes from the
-model, whose figures are in the model note. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C
-high), fast (ff, 1.98 V, 125 C, R and C low), VREF 1.20 V.
+## Operation
+
+The earlier edge connects its plate to VREF and the later edge the other one, and the PFD
+opens both about t_rst later. The SAR then takes eight decisions spaced by a delay cell,
+loads DOUT, OVR and RNG, raises DONE, resets the top plates for two delay-cell periods and
+rises ARM. The next sample may come once ARM is high, which is at most 74 ns after the
+later edge (slow corner), so 10 MS/s leaves a quarter of the period spare. RANGE is
+registered at the end of each conversion and applies from the next sample.
+
+A lone edge is closed by a time-out three delay-cell periods after it (at least 6 ns), and
+reads 255 (lone START) or 0 (lone STOP) with OVR. A second edge that arrives just before
+the time-out is converted as a normal sample, which lies beyond full scale and reads 0 or
+255 with OVR by its own sign. A short window remains between the PFD's reset and its
+SAMPLED output, not measured here, in which that result can come out with the wrong sign.
+
+RST_N low forces ARM low, holds the top plates in reset and returns the bottom plates to
+VSS. Its release runs the end of a conversion, so the converter is armed about three
+delay-cell periods later (about 8 ns at tt and 10 ns at slow). The PFD and its switch
+drivers run from a local supply filtered by 260 ohm and 120 pF (about 31 ns), which needs
+about 0.2 us to settle after power-up, so RST_N should be held low that long. The power-up
+with this filter has not been simulated; the benches start from the operating point.
 
 ## Key parameters
 
-From the clean-clone sign-off run of commit b6b4201, unless a line names another run.
+Every figure comes from the clean-clone sign-off run of commit 2ddd225 (`.ci/run`, all
+benches at the three corners). Schematic means transistors with junction areas and
+estimated wire loads, the controller as its synthesised sky130_fd_sc_hd cells with
+junction areas, and the capacitor array extracted from its drawn layout. Model means the
+Python model on parameters from that run's own block runs at the same corner. Min and max
+are over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast
+(ff, 1.98 V, 125 C, R and C low), with VREF at 1.20 V, and typ is tt.
 
-| Parameter | Condition | slow | tt | fast | Unit |
-|---|---|---|---|---|---|
-| Codes used for +-0.95 ns | fine range | 54 to 201 | 32 to 222 | 10 to 245 | |
-| Codes used for +-3.8 ns | coarse range | 55 to 200 | 34 to 221 | 9 to 246 | |
-| Worst error after map and endpoint fit | fine, 16 delays | 2.167 | 1.815 | 1.012 | LSB (7.8125 ps) |
-| Worst error after map and endpoint fit | coarse, 16 delays | 1.264 | 0.710 | 0.835 | LSB (31.25 ps) |
-| Worst error, 5 mismatch seeds | fine, 16 delays | | 0.702 to 1.422 | | LSB |
-| Conversion time, later edge to ARM | speed bench, extracted array | 75.17 | 54.74 | 51.57 | ns |
-| Code spread, 0.5 ns with 50 mV pp ripple | fine, 16 conversions | 2 | | 0 | LSB |
-| Power from VDD and VREF at 10 MS/s | fine bench | | 296.2 | | uW |
-| Plate residue 1 ns before a sample | fine / coarse | 0.196 / 0.225 | 0.184 / 0.168 | 0.291 / 0.374 | mV |
-| Plate residue with the supply ripple | ripple bench | 0.257 | | 0.404 | mV |
-| Delay-cell delay after a VDD ramp | startup bench | 3.238 | 2.61 | 2.68 | ns |
-| DAC worst code-step error | extracted array, 20 seeds at tt | | 0.042 to 0.089 | | LSB |
-| Comparator offset sigma | 30 seeds at tt | | 1.82 | | mV |
-| Comparator input noise, .noise estimate | integration phase, seed 1 | | 130 | | uV rms |
-| Time constant tau, fine / coarse | frontend bench | 2.91 / 14.15 | 2.29 / 10.76 | 1.73 / 8.15 | ns |
-| Map constant M, fine / coarse | frontend bench | 264.5 / 308.9 | 278.1 / 312.9 | 277.0 / 316.4 | |
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Codes from mid-scale at +0.95 ns | fine | 74.5 (slow) | 94.5 | 117.5 (fast) | codes | fine bench, schematic |
+| Codes from mid-scale at +3.8 ns | coarse | 72.5 (slow) | 93.5 | 118.5 (fast) | codes | coarse bench, schematic |
+| Worst error after map and endpoint fit | fine, 16 delays | 0.916 (tt) | 0.916 | 2.701 (slow) | LSB | fine bench, schematic |
+| Worst error after map and endpoint fit | coarse, 16 delays | 0.710 (tt) | 0.710 | 1.264 (slow) | LSB | coarse bench, schematic |
+| Worst error, 5 mismatch seeds | fine, 16 delays, tt | 0.897 | | 0.960 | LSB | fine bench, schematic |
+| Worst error over a dense sweep | worse range | 1.514 (tt) | 1.514 | 1.763 (slow) | LSB | model bench, model |
+| SNDR, 1.8 ns peak-to-peak sinusoid | fine | 44.20 (slow) | 45.91 | 46.99 (fast) | dB | model bench, model |
+| DNL, long ramp | fine | 0.049 (slow) | 0.076 | 0.092 (fast) | LSB | model bench, model |
+| INL, long ramp | fine | 0.254 (slow) | 0.286 | 0.472 (fast) | LSB | model bench, model |
+| Model against transistors | 16 fine delays, tt | | 1 | | codes | agree bench, model and schematic |
+| Conversion time, later edge to ARM | | 50.94 (fast) | 53.72 | 73.90 (slow) | ns | speed bench, schematic |
+| Code spread, 0.5 ns with 50 mV pp ripple | fine, 16 conversions | 0 (fast) | | 1 (slow) | LSB | ripple bench, schematic |
+| Power from VDD and VREF | 10 MS/s, fine | | 297.1 | | uW | fine bench, schematic |
+| Plate residue 1 ns before a sample | fine | 0.171 (tt) | 0.171 | 0.347 (fast) | mV | fine bench, schematic |
+| Plate residue 1 ns before a sample | coarse | 0.172 (tt) | 0.172 | 0.423 (fast) | mV | coarse bench, schematic |
+| Plate residue with the supply ripple | fine | 0.246 (slow) | | 0.274 (fast) | mV | ripple bench, schematic |
+| Time constant tau | fine | 1.732 (fast) | 2.288 | 2.907 (slow) | ns | frontend bench, schematic |
+| Time constant tau | coarse | 8.151 (fast) | 10.756 | 14.154 (slow) | ns | frontend bench, schematic |
+| Map constant M measured | fine (map uses 272) | 264.5 (slow) | 278.1 | 278.1 (tt) | | frontend bench, schematic |
+| Map constant M measured | coarse (map uses 313) | 308.9 (slow) | 312.9 | 316.4 (fast) | | frontend bench, schematic |
+| DAC worst code-step error | 20 seeds, tt | 0.042 | | 0.089 | LSB | dac bench, extracted array |
+| Comparator offset, sigma | 30 seeds, tt | | 1.82 | | mV | comparator bench, schematic |
+| Comparator input noise, .noise estimate | integration phase | 102.9 (slow) | 129.7 | 160.4 (fast) | uV rms | comparator deck of the model bench, schematic |
+| Delay-cell delay after a VDD ramp | worse of two ramps | 2.61 (tt) | 2.61 | 3.238 (slow) | ns | startup bench, schematic |
 
-The PFD and its switch drivers run from a local supply filtered by 260 ohm and 120 pF (tau
-about 31 ns), which needs about 0.2 us (six time constants) to settle after power-up, so
-RST_N should be held low that long. The power-up with this filter has not been simulated;
-the benches start from the operating point.
+The comparator noise is a .noise estimate of the integration phase, because ngspice devices
+are silent in transient, and the model's SNDR uses it as one. The dense-sweep error counts
+the quantization of every point, and a fine code at the ends of the range is 1.4 to 1.6 LSB
+wide, so it exceeds the project's 1.5 LSB at every corner while the code centres err by at
+most 0.42 LSB (`doc/model.rst`).
 
-## Transfer curves
+## Transfer and error after the map
 
 ![fine range](fine_transfer.png)
 
 ![coarse range](coarse_transfer.png)
 
-The map constants are 272 (fine) and 313 (coarse), between the typical and slow values of M
-that the frontend bench measures; the map constant note tells how they were chosen. At slow
-the fine range uses about +-74 codes for +-0.95 ns, and its error after the map is missed
-there and at tt; the attempts note gives the analysis.
+The map constants are 272 (fine) and 313 (coarse), between the typical and slow values of M;
+the map constant note tells how they were chosen. At slow the fine range uses about ±74
+codes for ±0.95 ns, each about 1.65 LSB wide at the ends, and its error after the map is
+missed there. The attempts note gives the analysis and the four attempts.
+
+## Model curves
+
+![DNL and INL](model_dnl.png)
+
+![SNDR against amplitude](model_sndr.png)
+
+DNL and INL come from `make dnl` at tt (a ramp of 1/64 LSB steps over ±0.95 ns, the
+fixed seed), and the SNDR curves from `tools/plot_sndr.py` with the model bench's
+parameters of the sign-off run at each corner. Both are model figures.
+
+## Controller
+
+| Parameter | Value | Source |
+|---|---|---|
+| Cells after synthesis | 95 sky130_fd_sc_hd cells | Yosys, `make rtl` |
+| Failures of the logic bench | 0 of about 133,000 checks a pass, RTL and synthesised cells | logic bench |
+| Routed area | 2,111 um2 at 57% utilisation | stock OpenROAD flow |
+| Routed DRC and antenna violations | 0 | stock OpenROAD flow |
+| Worst setup slack, 5% derate | 0.130 ns (ss, 1.60 V, -40 C) | stock OpenROAD flow, OpenSTA on the routed block |
+| Worst hold slack, 5% derate | 0.255 ns (ff, 1.95 V, 100 C) | stock OpenROAD flow, OpenSTA on the routed block |
+
+The flow's constraints and the traps met on the way are in `doc/flow.rst`. The routed block
+is not part of the converter's layout.
 
 ## Layout
 
 ![capacitor array](carray_layout.png)
 
 The capacitor array holds 650 cap_mim_m3_1 units of 2 x 2 um, common-centroid with a dummy
-ring and a substrate tap ring, in 49,629 um2 (extracted area from the clean-clone run).
+ring and a substrate tap ring, in 49,629 um2 (extracted area from the clean-clone run of
+commit b6b4201; the array has not changed since). It passes DRC, LVS and extraction in the
+sign-off run of commit 2ddd225.
+
+## Limits not met
+
+The fine-range linearity at slow (2.701 LSB, out of reach after four recorded attempts),
+the repeat of the first sample after a RST_N pulse at tt (one code), the model's dense
+sweep (above 1.5 LSB at every corner) and CI's CPU time stand on the pending list
+(`signoff/pending`), each with its reason.
