@@ -44,9 +44,11 @@ junction areas, the controller as its synthesised cells with junction areas, est
 loads between blocks) with the capacitor array extracted from its drawn layout. Model
 figures come from the Python model on that run's own block runs at the same corner. The
 verdicts were SIGNOFF FAIL for the converter, only because the ripple row was met while it
-still stood on the pending list (the row has been taken off since), and SIGNOFF PASS for the
-drawn array. Every other row that the converter missed stands on the pending list, so it is
-open, and nothing is signed off while it is.
+still stood on the pending list, and SIGNOFF PASS for the drawn array. Commit a3eea93 took
+that row off and changed only documents, plots and the pending list. Its own clean-clone CI
+run (53 min 29 s on 8 cores, about 372 CPU-minutes) gave the same figures, SIGNOFF OPEN for
+the converter, because every row it missed stands on the pending list, and SIGNOFF PASS for
+the array. Nothing is signed off while the converter is open.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
