@@ -53,11 +53,7 @@ class ControllerModel;
   // here, and the testbench holds each ARM rise to two periods of top-plate reset.
   function void reset_rise(real now);
     phase = RECOVERING;
-    range_edge_at = now;
-    if (now - range_changed_at < window) begin
-      range_either = 1;
-      range_other = ~range_register;
-    end
+    range_edge(now);
   endfunction
 
   function void range_change(bit range_in, real now);
@@ -125,10 +121,15 @@ class ControllerModel;
   function void register_range(bit range_in, real now);
     range_register = range_in;
     range_either = 0;
+    range_edge(now);
+  endfunction
+
+  // an edge of the range register; a RANGE change just before it may have missed it
+  function void range_edge(real now);
     range_edge_at = now;
     if (now - range_changed_at < window) begin
       range_either = 1;
-      range_other = ~range_in;
+      range_other = ~range_register;
     end
   endfunction
 
