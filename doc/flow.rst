@@ -35,11 +35,12 @@ spacing that the analog timing gives at the slow corner.
      - 100 ns, two cell periods after ENDA
      - end toggle, range register, release of a reset
 
-The decisions come about 7.9 ns apart at slow (a 75 ns conversion in the speed bench, less
-about 12 ns of end phase and re-arm), so we run VALID slightly faster, at 13 edges a
-sample, which makes every pair of clocks repeat once a sample. OUTP is an input delay
-against VALID with a 0.17 ns lead, smaller than the 0.30 to 0.46 ns that the comparator
-bench reads, to cover the wires. The plates, ENDIN and CLKC must follow their event within
+The decisions come about 7.9 ns apart at slow (a 75 ns conversion in the speed bench,
+extracted array, clean-clone run of commit b6b4201, less about 12 ns of end phase and
+re-arm), so we run VALID slightly faster, at 13 edges a sample, which makes every pair of
+clocks repeat once a sample. OUTP is an input delay against VALID with a 0.17 ns lead,
+smaller than the 0.30 to 0.46 ns that the comparator bench reads (schematic, run on commit
+5d6094d), to cover the wires. The plates, ENDIN and CLKC must follow their event within
 one cell period. RST_N and RANGE come from the system's own clock and get only a bound on
 their spread into the registers.
 

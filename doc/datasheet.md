@@ -96,6 +96,8 @@ parameters of the sign-off run at each corner. Both are model figures.
 
 ## Controller
 
+These figures come from the same sign-off run of commit 2ddd225.
+
 | Parameter | Value | Source |
 |---|---|---|
 | Cells after synthesis | 95 sky130_fd_sc_hd cells | Yosys, `make rtl` |
