@@ -12,6 +12,10 @@ import numpy as np
 from tdc import stimulus
 from tdc.mapping import MAP_CONSTANT, endpoint_fit, ideal_code, inverse_map
 
+# plates are read this long before each comparator clock, after the DAC has settled
+HOLD_LEAD = 50e-12
+UNITS = (64, 32, 16, 8, 4, 2, 1)
+
 # A conversion that never came has no error to report. It is counted as this many LSB,
 # so the linearity row fails and says why.
 MISSING_ERROR_LSB = 1000.0
@@ -172,6 +176,103 @@ def decisions(trace):
     return edges, bits
 
 
+def comparator_clocks(trace):
+    """Time of each rising comparator clock (CLKC), in order."""
+    if "xtdc.clkc" not in trace:
+        raise TraceError("trace lacks xtdc.clkc")
+    return crossings(trace["time"], trace["xtdc.clkc"], logic_threshold(trace))
+
+
+def plate_difference(trace, when):
+    missing = [name for name in ("xtdc.topp", "xtdc.topn") if name not in trace]
+    if missing:
+        raise TraceError(f"trace lacks {', '.join(missing)}")
+    time = trace["time"]
+    return value_at(time, trace["xtdc.topp"], when) - value_at(time, trace["xtdc.topn"], when)
+
+
+def conversion_steps(trace, results):
+    """For each conversion: the plate difference read HOLD_LEAD before each of its comparator
+    clocks and the decision stored at each rising VALID, both in order. A forced result (OVR
+    with no clock at all) gives None."""
+    clocks = comparator_clocks(trace)
+    valid, outp = decisions(trace)
+    steps = []
+    previous = -math.inf
+    for when, _, ovr, _ in results:
+        inside = (clocks > previous) & (clocks <= when)
+        bits = outp[(valid > previous) & (valid <= when)]
+        previous = when
+        if not inside.any() and ovr:
+            steps.append(None)
+            continue
+        differences = np.array([plate_difference(trace, clock - HOLD_LEAD) for clock in clocks[inside]])
+        steps.append((differences, np.array(bits, dtype=int)))
+    return steps
+
+
+def complete(step):
+    return step is not None and len(step[0]) == 8 and len(step[1]) == 8
+
+
+def dac_lsb(steps):
+    """The DAC step in volts: a least-squares fit of every switched step of every complete
+    conversion. After decision k the lower side rises by UNITS[k], so the difference falls
+    by that many steps when the decision was 1 and rises when it was 0."""
+    moved, weight = 0.0, 0.0
+    for step in steps:
+        if not complete(step):
+            continue
+        differences, bits = step
+        for k, units in enumerate(UNITS):
+            sign = 1 if bits[k] else -1
+            moved += -sign * units * (differences[k + 1] - differences[k])
+            weight += units * units
+    if not weight:
+        raise TraceError("no complete conversion to take the DAC step from")
+    lsb = moved / weight
+    if not lsb > 0:
+        raise TraceError("the DAC steps move the plates the wrong way")
+    return lsb
+
+
+def expected_code(held_codes):
+    """The code of an exact SAR for a held difference in codes: 128 + floor, within 0 to 255."""
+    return min(max(128 + math.floor(held_codes), 0), 255)
+
+
+def conversion_errors(codes, held):
+    """Conversions whose code is more than one code from the one their held difference
+    gives. A forced result (None) has no decision to judge; one with incomplete
+    decisions (NaN) counts."""
+    if len(codes) != len(held):
+        raise ValueError("one held difference is needed for each code")
+    count = 0
+    for code, value in zip(codes, held):
+        if value is None:
+            continue
+        if math.isnan(value) or abs(code - expected_code(value)) > 1:
+            count += 1
+    return count
+
+
+def held_differences(trace, results):
+    """Held plate difference of each conversion before its first decision, in codes of the
+    run's own DAC step, and that step in volts. None for a forced result; NaN for a
+    conversion whose decisions are incomplete."""
+    steps = conversion_steps(trace, results)
+    lsb = dac_lsb(steps)
+    held = []
+    for step in steps:
+        if step is None:
+            held.append(None)
+        elif complete(step):
+            held.append(float(step[0][0] / lsb))
+        else:
+            held.append(math.nan)
+    return held, lsb
+
+
 def dout_mismatches(trace, results, bench):
     """Conversions whose DOUT is not the eight decisions read at each rising VALID.
     A forced result (OVR with no decision at all) has nothing to compare."""
@@ -252,6 +353,14 @@ def repeat_difference(periods, bench):
     return worst
 
 
+def held_text(value):
+    if value is None:
+        return ""
+    if math.isnan(value):
+        return " (decisions incomplete)"
+    return f" (held {value:+.2f})"
+
+
 def main(bench_name, run_dir):
     bench = stimulus.BENCHES[bench_name]
     try:
@@ -259,21 +368,27 @@ def main(bench_name, run_dir):
         results = read_outputs(trace)
     except TraceError as error:
         raise SystemExit(f"{bench_name}: {error}")
+    try:
+        held, lsb = held_differences(trace, results)
+        mismatches = dout_mismatches(trace, results, bench)
+        residue = plate_residue(trace, bench)
+    except TraceError as error:
+        raise SystemExit(f"{bench_name}: {error}")
+    held_of = dict(zip((result[0] for result in results), held))
+
     periods = by_period(results, bench)
     delays = [case.delay for case in bench.cases]
     for index, items in enumerate(periods):
-        shown = ", ".join(f"{code}{' OVR' if ovr else ''}" for _, code, ovr, _ in items) or "none"
+        shown = ", ".join(f"{code}{' OVR' if ovr else ''}{held_text(held_of[when])}"
+                          for when, code, ovr, _ in items) or "none"
         if delays[index] is None:
             print(f"sample {index:2d}: lone edge, code {shown}")
             continue
         ideal = ideal_code(delays[index], bench.range_name)
         print(f"sample {index:2d}: delay {delays[index] * 1e12:+.1f} ps, code {shown}, ideal {ideal}")
 
-    try:
-        mismatches = dout_mismatches(trace, results, bench)
-        residue = plate_residue(trace, bench)
-    except TraceError as error:
-        raise SystemExit(f"{bench_name}: {error}")
+    print(f"dac_lsb_mv = {lsb * 1e3:.4f}")
+    print(f"conversion_errors = {conversion_errors([r[1] for r in results], held)}")
     print(f"dout_mismatch = {mismatches}")
     print(f"residue_mv = {residue * 1e3:.3f}")
 

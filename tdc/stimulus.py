@@ -32,6 +32,25 @@ class Case:
         return None
 
 
+# Sampling windows. The held plate difference is made between a sample's first edge and its
+# first decision, which comes at most 4.8 ns after the later edge (slow corner). The decks
+# place a breakpoint every 35 ps there, which keeps the simulator's step under 20 ps; the
+# rest of a conversion runs at the 100 ps maximum step.
+WINDOW_LEAD = 0.1e-9
+WINDOW_TAIL = 5.0e-9
+WINDOW_SPACING = 35e-12
+
+
+def merged(intervals):
+    out = []
+    for low, high in sorted(intervals):
+        if out and low <= out[-1][1]:
+            out[-1] = (out[-1][0], max(out[-1][1], high))
+        else:
+            out.append((low, high))
+    return out
+
+
 @dataclass
 class Bench:
     name: str
@@ -46,6 +65,13 @@ class Bench:
 
     def period_start(self, index):
         return FIRST + PERIOD * index
+
+    def windows(self):
+        """Sampling windows in absolute time: from WINDOW_LEAD before each rising input edge
+        to WINDOW_TAIL after it, overlapping ones merged."""
+        edges = [self.period_start(index) + t for index, case in enumerate(self.cases)
+                 for t in case.start + case.stop]
+        return merged((t - WINDOW_LEAD, t + WINDOW_TAIL) for t in edges)
 
 
 # Edges are placed 2 ns into each period so that negative delays stay inside it.

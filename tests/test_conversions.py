@@ -279,3 +279,100 @@ def test_dout_mismatch_needs_valid_and_outp():
     del trace["xtdc.valid"]
     with pytest.raises(conversions.TraceError):
         conversions.dout_mismatches(trace, results_of(bench, [5]), bench)
+
+
+def sar_trace(bench, held, lsb, step=10e-12):
+    """A trace on a 10 ps grid in which an exact SAR converts each held difference (V): the
+    comparator clock rises 1 ns before each VALID, and after decision k the lower side's
+    plates rise by UNITS[k] steps of lsb."""
+    time = np.arange(0.0, bench.stop_time, step)
+    trace = {name: np.zeros_like(time) for name in
+             ("xtdc.topp", "xtdc.topn", "xtdc.valid", "xtdc.outp", "xtdc.clkc", "done")}
+    trace["time"] = time
+    trace["vddd"] = np.full_like(time, 1.8)
+    codes = []
+    for index, value in enumerate(held):
+        base = bench.period_start(index)
+        difference, word = value, 0
+        for k in range(8):
+            rise = base + 10e-9 + 5e-9 * k
+            bit = int(difference > 0)
+            word = word << 1 | bit
+            after = time >= (base if k == 0 else rise - 5e-9 + 0.5e-9)
+            trace["xtdc.topp"][after & (time < base + stimulus.PERIOD)] = 0.3 + difference / 2
+            trace["xtdc.topn"][after & (time < base + stimulus.PERIOD)] = 0.3 - difference / 2
+            trace["xtdc.clkc"][(time >= rise - 1e-9) & (time < rise + 1e-9)] = 1.8
+            trace["xtdc.outp"][(time >= rise - 0.3e-9) & (time < rise + 2e-9)] = 1.8 * bit
+            trace["xtdc.valid"][(time >= rise) & (time < rise + 2e-9)] = 1.8
+            if k < 7:
+                difference -= (1 if bit else -1) * conversions.UNITS[k] * lsb
+        codes.append(word)
+    return trace, codes
+
+
+def test_held_difference_and_dac_step_of_an_exact_sar():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(d) for d in (0.1e-9, -0.2e-9, 0.5e-9)])
+    lsb = 4.1e-3
+    held = [37.4 * lsb, -12.6 * lsb, 101.2 * lsb]
+    trace, codes = sar_trace(bench, held, lsb)
+    assert codes == [128 + 37, 128 - 13, 128 + 101]
+    values, measured = conversions.held_differences(trace, results_of(bench, codes))
+    assert measured == pytest.approx(lsb, rel=1e-6)
+    assert values == pytest.approx([37.4, -12.6, 101.2], abs=1e-6)
+    assert conversions.conversion_errors(codes, values) == 0
+
+
+def test_dac_step_catches_swapped_plates():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9), stimulus.sample(-0.2e-9)])
+    trace, codes = sar_trace(bench, [20.3e-3, -50.7e-3], 4e-3)
+    trace["xtdc.topp"], trace["xtdc.topn"] = trace["xtdc.topn"], trace["xtdc.topp"]
+    with pytest.raises(conversions.TraceError):
+        conversions.held_differences(trace, results_of(bench, codes))
+
+
+def test_conversion_errors_against_the_held_difference():
+    assert conversions.expected_code(37.4) == 165
+    assert conversions.expected_code(-0.2) == 127
+    assert conversions.expected_code(-140.0) == 0 and conversions.expected_code(131.0) == 255
+    held = [37.4, -12.6, 101.2]
+    assert conversions.conversion_errors([165, 115, 229], held) == 0
+    # one code off is allowed, two are not, in either direction and either conversion
+    assert conversions.conversion_errors([166, 114, 229], held) == 0
+    assert conversions.conversion_errors([167, 115, 229], held) == 1
+    assert conversions.conversion_errors([165, 115, 227], held) == 1
+    # a result forced by a time-out has no decisions to judge; incomplete ones count
+    assert conversions.conversion_errors([165, 255, 229], [37.4, None, 101.2]) == 0
+    assert conversions.conversion_errors([165, 115, 229], [37.4, math.nan, 101.2]) == 1
+    with pytest.raises(ValueError):
+        conversions.conversion_errors([165, 115], held)
+
+
+def test_held_difference_needs_the_comparator_clock_and_a_complete_conversion():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9), stimulus.sample(-0.2e-9)])
+    trace, codes = sar_trace(bench, [20.3e-3, -50.7e-3], 4e-3)
+    del trace["xtdc.clkc"]
+    with pytest.raises(conversions.TraceError):
+        conversions.held_differences(trace, results_of(bench, codes))
+    trace, codes = sar_trace(bench, [20.3e-3, -50.7e-3], 4e-3)
+    last = bench.period_start(1) + 10e-9 + 5e-9 * 7
+    for name in ("xtdc.clkc", "xtdc.valid"):
+        trace[name][(trace["time"] >= last - 1.5e-9) & (trace["time"] < bench.period_start(2))] = 0.0
+    values, _ = conversions.held_differences(trace, results_of(bench, codes))
+    assert values[0] == pytest.approx(20.3 / 4, abs=1e-6) and math.isnan(values[1])
+    assert conversions.conversion_errors(codes, values) == 1
+
+
+def test_sampling_windows_cover_each_edge_and_merge():
+    bench = stimulus.BENCHES["fine"]
+    windows = bench.windows()
+    assert len(windows) == len(bench.cases)
+    for index, (low, high) in enumerate(windows):
+        case = bench.cases[index]
+        first = bench.period_start(index) + min(case.start + case.stop)
+        later = bench.period_start(index) + max(case.start + case.stop)
+        assert low == pytest.approx(first - stimulus.WINDOW_LEAD)
+        assert high == pytest.approx(later + stimulus.WINDOW_TAIL)
+    # ten edges cases: the ringing STOP merges into one window, and each of the two
+    # +-30 ns cases has one window for each of its lone edges
+    edges = stimulus.BENCHES["edges"]
+    assert len(edges.windows()) == 12
