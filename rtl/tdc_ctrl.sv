@@ -72,11 +72,13 @@ module tdc_ctrl (
 
   // lone-edge time-out
   // The time-out chain can still deliver a late edge during a normal conversion, so it
-  // only counts while the converter is idle. ENDD clears it after the forced result.
+  // only counts while the converter is idle. ENDD clears it after the forced result, but
+  // only once busy has fallen: cleared on ENDD alone, it dropped end_phase one flop delay
+  // before busy fell, and CLKC pulsed at the end of every forced result.
   // A second edge just ahead of the time-out leaves UP and DN both high until the PFD
   // resets, and SAMPLED high after it. UP alone can't tell which edge came first then, so
   // that sample is converted normally and reads 0 or 255 by its own sign.
-  assign timeout_clear_n = rst_n & ~endd;
+  assign timeout_clear_n = rst_n & ~(endd & ~busy);
 
   always_ff @(posedge timeout or negedge timeout_clear_n)
     if (!timeout_clear_n) begin

@@ -193,17 +193,23 @@ def plate_difference(trace, when):
 
 def conversion_steps(trace, results):
     """For each conversion: the plate difference read HOLD_LEAD before each of its comparator
-    clocks and the decision stored at each rising VALID, both in order. A forced result (OVR
-    with no clock at all) gives None."""
+    clocks and the decision stored at each rising VALID, both in order. A conversion starts
+    at the last fall of ARM before its DONE, so a conversion cut short by RST_N is not
+    counted with the next one. A forced result (OVR without eight clocks) gives None."""
+    if "xtdc.arm" not in trace:
+        raise TraceError("trace lacks xtdc.arm")
     clocks = comparator_clocks(trace)
     valid, outp = decisions(trace)
+    arm_falls = crossings(trace["time"], trace["xtdc.arm"], logic_threshold(trace), rising=False)
     steps = []
     previous = -math.inf
     for when, _, ovr, _ in results:
-        inside = (clocks > previous) & (clocks <= when)
-        bits = outp[(valid > previous) & (valid <= when)]
+        starts = arm_falls[(arm_falls > previous) & (arm_falls < when)]
+        start = starts[-1] if len(starts) else previous
         previous = when
-        if not inside.any() and ovr:
+        inside = (clocks > start) & (clocks <= when)
+        bits = outp[(valid > start) & (valid <= when)]
+        if ovr and inside.sum() != 8:
             steps.append(None)
             continue
         differences = np.array([plate_difference(trace, clock - HOLD_LEAD) for clock in clocks[inside]])

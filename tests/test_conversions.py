@@ -290,9 +290,11 @@ def sar_trace(bench, held, lsb, step=10e-12):
              ("xtdc.topp", "xtdc.topn", "xtdc.valid", "xtdc.outp", "xtdc.clkc", "done")}
     trace["time"] = time
     trace["vddd"] = np.full_like(time, 1.8)
+    trace["xtdc.arm"] = np.full_like(time, 1.8)
     codes = []
     for index, value in enumerate(held):
         base = bench.period_start(index)
+        trace["xtdc.arm"][(time >= base + 5e-9) & (time < base + 70e-9)] = 0.0
         difference, word = value, 0
         for k in range(8):
             rise = base + 10e-9 + 5e-9 * k
@@ -376,3 +378,37 @@ def test_sampling_windows_cover_each_edge_and_merge():
     # +-30 ns cases has one window for each of its lone edges
     edges = stimulus.BENCHES["edges"]
     assert len(edges.windows()) == 12
+
+
+def test_held_difference_leaves_out_a_conversion_cut_short_and_a_forced_one():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(d) for d in (0.1e-9, -0.2e-9, 0.3e-9)])
+    lsb = 4e-3
+    trace, codes = sar_trace(bench, [20.3e-3, -50.7e-3, 80.1e-3], lsb)
+    time = trace["time"]
+
+    # the second conversion is cut by a reset after three clocks and gives no result; the
+    # third starts at its own ARM fall, so those clocks are not counted with it
+    second = bench.period_start(1)
+    for name in ("xtdc.clkc", "xtdc.valid"):
+        trace[name][(time >= second + 23e-9) & (time < second + 100e-9)] = 0.0
+    trace["xtdc.arm"][(time >= second + 23e-9) & (time < second + 70e-9)] = 1.8
+    results = [result for index, result in enumerate(results_of(bench, codes)) if index != 1]
+    values, _ = conversions.held_differences(trace, results)
+    assert values == pytest.approx([20.3 / 4, 80.1 / 4], abs=1e-6)
+
+    # a result forced by a time-out with one stray clock is left out, not counted
+    forced = results_of(bench, [codes[0], 255, codes[2]], [False, True, False])
+    trace, _ = sar_trace(bench, [20.3e-3, -50.7e-3, 80.1e-3], lsb)
+    for name in ("xtdc.clkc", "xtdc.valid"):
+        trace[name][(trace["time"] >= second + 13e-9) & (trace["time"] < second + 100e-9)] = 0.0
+    values, _ = conversions.held_differences(trace, forced)
+    assert values[1] is None
+    assert conversions.conversion_errors([r[1] for r in forced], values) == 0
+
+
+def test_held_difference_needs_arm():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9)])
+    trace, codes = sar_trace(bench, [20.3e-3], 4e-3)
+    del trace["xtdc.arm"]
+    with pytest.raises(conversions.TraceError):
+        conversions.held_differences(trace, results_of(bench, codes))
