@@ -33,10 +33,11 @@ RSUP supin sup1 0.5
 LSUP sup1 vddd 1n
 CDIE vddd 0 100p
 
-* reference: 10 ohm, 1 nH
+* reference source impedance, the datasheet's limit by default
+.param ref_ohm=10 ref_nh=1
 VREFS refin 0 {vref}
-RREF refin ref1 10
-LREF ref1 vrefd 1n
+RREF refin ref1 {ref_ohm}
+LREF ref1 vrefd {ref_nh*1e-9}
 
 * inputs from 50 ohm with 50 ps edges
 VSTART starts 0 PWL(0 0 {tstart} 0 {tstart + 50p} {vdd})

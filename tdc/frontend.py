@@ -5,8 +5,9 @@ import statistics
 import sys
 
 import numpy as np
+from scipy.optimize import least_squares
 
-from tdc import mapping
+from tdc import grid_phase, mapping
 from tdc.mapping import MAP_CONSTANT
 
 SAMPLES_FILE = "frontend_samples.txt"
@@ -119,6 +120,26 @@ def fit_exponential(delays, differences, iterations=200):
     return float(amplitude), float(tau * scale), float(skew * scale)
 
 
+def step_at_zero(delays, differences, amplitude, tau, skew):
+    """Step a side at zero delay: the fit of amplitude sign(u) (1 - exp(-|u|/tau)) + step sign(u),
+    started from the single exponential's own fit."""
+    delays = np.asarray(delays, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    scale = float(np.max(np.abs(delays)))
+    level = float(np.max(np.abs(differences)))
+
+    def residuals(p):
+        shifted = delays / scale - p[2]
+        curve = charging_curve(delays / scale, p[0], p[1], p[2])
+        return (curve + p[3] * np.sign(shifted)) / level - differences / level
+
+    fit = least_squares(residuals, [amplitude, tau / scale, skew / scale, 0.0],
+                        bounds=([0, 1e-3, -0.5, -level], [np.inf, np.inf, 0.5, level]))
+    if not fit.success:
+        raise FrontendError("the fit with a step at zero did not converge")
+    return float(fit.x[3])
+
+
 def lsb_volts(samples):
     """Mean DAC step in volts: the rise of the lower plate when its bottom plates went to VREF."""
     steps = []
@@ -150,6 +171,18 @@ def map_errors(delays, centred_codes, constant, lsb_time):
         raise FrontendError(str(error)) from None
 
 
+def pass_fractions(delays, transfer, map_constant, constant, tau, lsb_time):
+    """Share of grid phases that pass, for the measured transfer under the product's map
+    and for an exact exponential of the same gain and tau under its own constant."""
+    try:
+        measured = grid_phase.pass_fraction(delays, transfer, map_constant, lsb_time)
+        ideal = grid_phase.pass_fraction(delays, grid_phase.ideal_transfer(delays, constant, tau),
+                                         constant, lsb_time)
+    except ValueError as error:
+        raise FrontendError(str(error)) from None
+    return measured, ideal
+
+
 def range_figures(name, samples):
     delays = np.array([sample["delay"] for sample in samples])
     differences = np.array([sample["hold_p"] - sample["hold_n"] for sample in samples])
@@ -160,8 +193,12 @@ def range_figures(name, samples):
     if amplitude >= vref:
         raise FrontendError(f"{name}: fitted amplitude {amplitude:.4f} V is not below VREF")
     full_scale = FULL_SCALE[name]
-    errors = map_errors(delays, differences / lsb, MAP_CONSTANT[name], 2 * full_scale / 256)
+    lsb_time = 2 * full_scale / 256
+    transfer = differences / lsb
+    errors = map_errors(delays, transfer, MAP_CONSTANT[name], lsb_time)
     constant = amplitude / lsb
+    step = step_at_zero(delays, differences, amplitude, tau, skew) / lsb
+    passing, passing_ideal = pass_fractions(delays, transfer, MAP_CONSTANT[name], constant, tau, lsb_time)
     return {
         f"tau_{name}_ns": tau * 1e9,
         f"trst_{name}_ps": tau * math.log(vref / amplitude) * 1e12,
@@ -172,7 +209,10 @@ def range_figures(name, samples):
         f"codes_fs_{name}": constant * (1.0 - math.exp(-full_scale / tau)),
         f"skew_{name}_ps": skew * 1e12,
         f"fit_residual_{name}_lsb": float(fit_residual),
+        f"step_zero_{name}_codes": step,
         f"map_error_{name}_lsb": float(np.max(np.abs(errors))),
+        f"pass_fraction_{name}": passing,
+        f"pass_fraction_ideal_{name}": passing_ideal,
     }
 
 

@@ -196,3 +196,28 @@ def test_flat_dac_step_fails():
 def test_code_beyond_constant_fails():
     with pytest.raises(frontend.FrontendError):
         frontend.continuous_inverse(270.0, 267.0)
+
+
+# step at zero and grid phase
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_step_at_zero_known_answer(step):
+    bend = lambda fraction: step * LSB * np.sign(fraction)
+    figures = frontend.range_figures("fine", synthetic("fine", 2.5e-9, 150e-12, bend=bend))
+    assert figures["step_zero_fine_codes"] == pytest.approx(step, abs=0.01)
+
+
+def test_no_step_on_an_exponential():
+    figures = frontend.range_figures("fine", synthetic("fine", 2.5e-9, 150e-12))
+    assert abs(figures["step_zero_fine_codes"]) < 0.01
+
+
+def test_step_at_zero_costs_phases():
+    # a clean exponential at the map constant passes everywhere; a step of a code a side fails
+    trst = 2.5e-9 * math.log(RATIO / mapping.MAP_CONSTANT["fine"])
+    clean = frontend.range_figures("fine", synthetic("fine", 2.5e-9, trst))
+    bend = lambda fraction: LSB * np.sign(fraction)
+    stepped = frontend.range_figures("fine", synthetic("fine", 2.5e-9, trst, bend=bend))
+    assert clean["pass_fraction_fine"] == clean["pass_fraction_ideal_fine"] == 1.0
+    assert stepped["pass_fraction_fine"] < 0.5
+    assert stepped["pass_fraction_ideal_fine"] == pytest.approx(1.0)
