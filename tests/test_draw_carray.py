@@ -85,6 +85,27 @@ def test_msb_spreads_over_the_array():
     assert len({column for _, column in cells}) == columns // 2
 
 
+@pytest.mark.parametrize("ballast", [147, 237])
+def test_each_column_wires_its_own_side(monkeypatch, ballast):
+    # with 237 ballast units some fill dummies sit in the first row of a P column
+    monkeypatch.setattr(gen_carray, "BALLAST", ballast)
+    units = draw_carray.nets(draw_carray.placement())
+    rows, columns, _ = draw_carray.grid()
+    tops = draw_carray.column_tops(units)
+    for column in range(1, columns + 1):
+        for row in range(1, rows + 1):
+            assert units[(row, column)][1] in ("VSS", tops[column])
+    assert sorted(tops.values()).count("TOPP") == columns // 2
+
+
+def test_mixed_column_fails():
+    units = draw_carray.nets(draw_carray.placement())
+    column = next(column for column, top in draw_carray.column_tops(units).items() if top == "TOPP")
+    units[(2, column)] = ("VSS", "TOPN")
+    with pytest.raises(ValueError, match="not one side"):
+        draw_carray.column_tops(units)
+
+
 def test_column_sides_alternate_in_pairs():
     sides, partner = draw_carray.column_sides(8)
     assert sides == ["P", "N", "N", "P", "P", "N", "N", "P"]

@@ -221,9 +221,22 @@ def top_vias(cell, units):
                 cut(cell, VIA3, column * PITCH_X + middle, row * PITCH_Y + height + CUT / 2)
 
 
+def column_tops(units):
+    """Top-plate net of each active column, from every unit in it."""
+    rows, columns, _ = grid()
+    tops = {}
+    for column in range(1, columns + 1):
+        found = {units[(row, column)][1] for row in range(1, rows + 1)} - {"VSS"}
+        if len(found) != 1:
+            raise ValueError(f"column {column} holds top plates {sorted(found)}, not one side")
+        tops[column] = found.pop()
+    return tops
+
+
 def top_plates(cell, units):
     """Met4 strips up each active column, TOPN onto met5 and TOPP onto a met4 trunk."""
     rows, columns, _ = grid()
+    tops = column_tops(units)
     top_of_ring = (rows + 1) * PITCH_Y + CAP + PLATE
     met5 = (top_of_ring + TRUNK_DROP, top_of_ring + TRUNK_DROP + 2.0)
     trunk = (met5[1] + 1.0, met5[1] + 2.0)
@@ -231,8 +244,9 @@ def top_plates(cell, units):
     last = columns * PITCH_X + STRIP[1]
 
     # The strips start over the bottom ring, so that the lowest unit sees the same met4 as the others.
+    # A column's side comes from all its units, because a fill dummy may sit in its first row.
     for column in range(1, columns + 1):
-        top = units[(1, column)][1]
+        top = tops[column]
         x0 = column * PITCH_X + STRIP[0]
         x1 = column * PITCH_X + STRIP[1]
         middle = (x0 + x1) / 2
