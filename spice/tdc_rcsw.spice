@@ -85,18 +85,18 @@ XSNC RNC NCG VREFC VREFC sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6
 XSNCN RNC NCN VREFC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * charging resistors, each at least 300 um2
-* Fine is three 5.73 x 42.9 um strips in parallel (831 ohm, 737 um2), coarse one 5.73 x 61.6 um
-* strip (3.55 kohm, 353 um2), both at tt. Each strip is its own instance for its own mismatch draw.
-* The lengths centre the gain: +-FS at the fast corner reads about 124 codes from mid-scale
+* Fine is three 5.73 x 33.6 um strips in parallel (655 ohm, 578 um2), coarse one 5.73 x 56.8 um
+* strip (3.28 kohm, 325 um2), both at tt. Each strip is its own instance for its own mismatch draw.
+* The lengths centre the gain: +-FS at the fast corner reads about 125 codes from mid-scale
 * in fine and 123 in coarse. The fine range needs the lower tau because its t_rst/tau is four times larger.
-XRPF1 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=42.9
-XRPF2 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=42.9
-XRPF3 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=42.9
-XRPC RPC TOPP VSS sky130_fd_pr__res_high_po_5p73 l=61.6
-XRNF1 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=42.9
-XRNF2 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=42.9
-XRNF3 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=42.9
-XRNC RNC TOPN VSS sky130_fd_pr__res_high_po_5p73 l=61.6
+XRPF1 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRPF2 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRPF3 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRPC RPC TOPP VSS sky130_fd_pr__res_high_po_5p73 l=56.8
+XRNF1 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRNF2 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRNF3 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRNC RNC TOPN VSS sky130_fd_pr__res_high_po_5p73 l=56.8
 
 * reset driver
 XT1P RSTX RSTTOP VDDF VDDF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one small gate on the controller's buffer

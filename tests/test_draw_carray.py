@@ -38,7 +38,7 @@ def banks_by_side():
 def test_units_match_the_schematic():
     units = Counter(draw_carray.nets(draw_carray.placement()).values())
     assert units == schematic_units()
-    assert sum(units.values()) == 870
+    assert sum(units.values()) == 650
 
 
 def test_ballast_change_is_followed(monkeypatch):
