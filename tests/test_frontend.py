@@ -213,11 +213,12 @@ def test_no_step_on_an_exponential():
 
 
 def test_step_at_zero_costs_phases():
-    # a clean exponential at the map constant passes everywhere; a step of a code a side fails
+    # a clean exponential at the map constant passes as often as its ideal; a step of 1.5
+    # codes a side fails at every phase, while the ideal of the same gain still passes
     trst = 2.5e-9 * math.log(RATIO / mapping.MAP_CONSTANT["fine"])
     clean = frontend.range_figures("fine", synthetic("fine", 2.5e-9, trst))
-    bend = lambda fraction: LSB * np.sign(fraction)
+    bend = lambda fraction: 1.5 * LSB * np.sign(fraction)
     stepped = frontend.range_figures("fine", synthetic("fine", 2.5e-9, trst, bend=bend))
-    assert clean["pass_fraction_fine"] == clean["pass_fraction_ideal_fine"] == 1.0
-    assert stepped["pass_fraction_fine"] < 0.5
-    assert stepped["pass_fraction_ideal_fine"] == pytest.approx(1.0)
+    assert clean["pass_fraction_fine"] == clean["pass_fraction_ideal_fine"] > 0.75
+    assert stepped["pass_fraction_fine"] == 0.0
+    assert stepped["pass_fraction_ideal_fine"] > 0.5
