@@ -66,6 +66,172 @@ the endpoint fit through 202 puts the delay before it at -2.70 LSB. A code at th
 the slow range is about 1.65 LSB wide, so one code more or less at an endpoint moves the
 whole fit by that much.
 
+linearity_fine at slow: margin
+------------------------------
+
+The accurate whole-converter run of the design review (the fine deck at slow rerun at a 20 ps
+maximum step everywhere) read 2.123 LSB with codes 54 62 71 80 90 100 111 121 133 144 155 165
+175 184 193 202. Every code there equals 128 plus its held plate difference rounded down, and
+the top code's held difference sat within 0.2 mV of the threshold between 201 and 202. With
+202 at the top the endpoint fit puts every interior error below zero, the worst at -63 ps
+(code 121, -2.12 LSB). The same codes with 201 at the top read 1.230 LSB. Both figures were
+recomputed here from the listed codes with the project's map (constant 272) and endpoint fit.
+The row therefore turned on one code, and the aim here is margin, not that code.
+
+To judge margin apart from where the 16 delays happen to land, the frontend bench now prints
+a pass fraction (``tdc/grid_phase.py``). It takes the held difference of each delay in DAC
+steps, adds a grid phase p to all of them, quantizes as the SAR does (128 plus the value
+rounded down), maps, fits the endpoints and takes the worst error. The pass fraction is the
+share of 64 phases from 0 to 63/64 whose worst error is at most 1.5 LSB. Beside it the bench
+prints the same figure for an exact exponential with the corner's own M and tau, mapped with
+its own M, which is what quantization and the endpoint fit alone leave at that gain.
+
+Analysis at the accurate figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the frontend bench on commit 771c144 (post-processed by ``tdc/frontend.py`` of commit
+bb83897) holds -73.68 and +73.80 codes at -0.95 and +0.95 ns, which at phase 0 gives the
+accurate run's codes except at -63 ps (122) and at the top (201). The exact exponential at
+that gain (M 264.5, tau 2.91 ns) passes at all 64 phases, with worst errors of 0.94 to 1.29
+LSB. The measured transfer passes at 70% of them (0.91 to 1.78 LSB). Quantization and the
+endpoint fit alone therefore leave margin at the slow gain, and what fails the row at 30% of
+the phases is the front end's own error of 0.55 LSB before quantization.
+
+That error has three parts at slow:
+
+- a step at zero delay of 0.27 code a side (the fit of a single exponential plus a step), seen
+  as residuals of -0.27 and +0.24 codes at -63 and +63 ps;
+- the drift of M, 264.5 at slow against 278.1 at tt and 277.0 at fast, with the constant 272;
+- the source impedance of VREF, which shapes the curve: an ideal source moves M at slow to
+  251.2 and the error before quantization to 0.80 LSB (the failure note on the reference
+  impedance).
+
+With the pin's 10 ohm and 1 nH, any constant from 262 to 278 leaves slow between 0.50 and
+0.58 LSB with the same pass fraction of 0.70, so at slow the shape of the curve, more than
+the constant, set the figure.
+
+Attempts
+~~~~~~~~
+
+Each attempt was run with ``signoff sim signoff/tdc.toml frontend --corner slow|tt|fast
+--samples 0`` on its commit (schematic, the array extracted from its drawn layout, VREF from
+10 ohm and 1 nH). The error before quantization and the pass fractions are taken at the
+constant that balances the three corners' errors before quantization, which for the design
+before the attempts is its own constant of 272. They come from each run's samples through
+``tdc.frontend.map_errors`` and ``tdc.grid_phase.pass_fraction``. All figures are for the
+fine range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - 1 reservoir
+     - 2 gain
+     - 3 straighter
+   * - Commit
+     - 771c144
+     - eb668bf
+     - 186799d
+     - a74c84b
+   * - Constant
+     - 272
+     - 255
+     - 254
+     - 337
+   * - M, slow / tt / fast
+     - 264.5 / 278.1 / 277.0
+     - 245.9 / 259.7 / 258.1
+     - 244.1 / 258.0 / 256.6
+     - 324.5 / 347.2 / 343.5
+   * - Step at zero, slow (codes a side)
+     - 0.27
+     - 0.21
+     - 0.23
+     - 0.19
+   * - Codes at +-0.95 ns, slow
+     - 73.7
+     - 74.2
+     - 77.2
+     - 69.6
+   * - Codes at +0.95 ns, fast
+     - 117.1
+     - 117.7
+     - 121.6
+     - 114.7
+   * - Error before quantization, slow / tt / fast (LSB)
+     - 0.555 / 0.552 / 0.481
+     - 0.573 / 0.489 / 0.548
+     - 0.599 / 0.479 / 0.553
+     - 0.523 / 0.481 / 0.504
+   * - Pass fraction, slow / tt / fast
+     - 0.70 / 0.81 / 0.92
+     - 0.70 / 0.92 / 0.97
+     - 0.77 / 1.00 / 1.00
+     - 0.72 / 1.00 / 1.00
+   * - Pass fraction of the exact exponential, slow
+     - 1.00
+     - 1.00
+     - 1.00
+     - 0.77
+   * - Switch share, slow (%)
+     - 5.8
+     - 5.7
+     - 6.1
+     - 5.1
+
+The switch share before the attempts was measured from the VREF pin, so it includes the
+pin's drop. The coarse range stays between 0.18 and 0.21 LSB before quantization and passes
+at every phase in attempts 1 and 2 (constant 306), and the plate residue stays below 151 uV
+in every run.
+
+1. A local reference for the charging switches. Their sources and wells moved to VREFC, fed
+   from VREF through 22 ohm and held up by 94 pF of thin-oxide MOS capacitance (12,000 um2 of
+   gate). On the final commit 64d09d1, which adds attempt 2, M at slow reads 244.1, 244.1 and
+   244.7 with an ideal source, with 10 ohm and 1 nH and with 20 ohm and 2 nH (the datasheet's
+   reference section), where the design before read 251.2, 264.5 and 250.0. At slow the
+   error before quantization is 0.57 LSB against 0.555, and the pass fraction is unchanged.
+   Tt gains 0.06 LSB and fast loses 0.07 LSB, and both pass at more phases. The change is
+   kept, because it takes the reference's impedance out of the gain for 0.02 LSB at slow.
+2. The gain raised to use the fast corner's spare codes: the fine strips went from 35.7 to
+   33.6 um. Fast reads about 121.6 codes at +0.95 ns and 125.8 at +1 ns, so +-1 ns reads
+   codes 2 and 253, inside 1 to 254 (the coarse range is unchanged at 122.5). Slow gains three
+   codes a side and its pass fraction rises from 0.70 to 0.77. The error before quantization
+   at slow rises to 0.60 LSB, because a shorter tau raises t_rst/tau most at slow and moves M
+   there further from tt and fast, and the switch share rises to 6.1%. The change is kept for
+   the codes. Note that the pass fraction still moves with the gain at a fine scale: the same
+   circuit with an ideal VREF source reads 0.2% fewer codes, the same error before
+   quantization (0.599 LSB) and a slow pass fraction of 0.63.
+3. A straighter curve: the ballast went from 147 to 237 units a side (C_T/C_u about 415 to
+   428 over the corners, from 319 to 331), and the fine and coarse strips to 42.9 and 61.6 um
+   to hold the fast corner's codes. Its first runs failed on a drawing fault, which the failure
+   note on the array column side describes; the figures are from the runs after the fix. The
+   error before quantization at slow is the lowest of the attempts (0.52 LSB) and the three
+   corners balance, but the gain fell short of its target (114.7 codes at +0.95 ns at fast
+   instead of about 120), so slow uses only +-69.6 codes and even the exact exponential passes
+   at only 77% of phases. Corrected, the gain would bring slow back to about +-73 codes, four
+   fewer than attempt 2, for perhaps 0.05 to 0.08 LSB less error before quantization. The
+   costs are an array of 63,751 um2 instead of 49,629 um2 and a DAC step of 2.89 mV instead
+   of 3.75 mV at slow, so the comparator's 1.82 mV offset sigma becomes 0.64 LSB at tt
+   instead of 0.49, and its noise estimate 0.036 to 0.057 LSB rms over the corners. The
+   change was reverted (commit 298c0a3).
+
+Result
+~~~~~~
+
+Attempts 1 and 2 are kept, with the map constants 254 (fine) and 306 (coarse), which the map
+constant note derives. The whole-converter benches have not been run on them. The row still
+turns on single codes at slow. On the frontend bench's own held differences the 16 delays
+read codes 50 to 205 and 0.71 LSB at phase 0, but phases from about 0.09 to 0.31 code higher
+read up to 1.98 LSB, and 23% of all phases fail. In the design before, the review's
+accurate run held its top difference about 0.15 code above the frontend bench's. A shift of
+that size lands inside the window, so the whole converter may read either side of the
+limit. What is left before quantization is the
+drift of M over the corners (slow balances near 244, tt and fast near 257, from t_rst/tau
+and from C_T/C_u, whose wiring and comparator share do not follow the MIM corner), and the
+step at zero of about 0.23 code a side at slow, of which the PFD supply droop is a part (an
+ideal VDDF moves it by about 0.11 code in the design review).
+
 ripple at slow
 --------------
 

@@ -155,7 +155,7 @@ comparator and startup times come from runs of the revision before it.
 | `speed` | later input edge to ARM, for near-zero and large delays | conv_ns | 4.5 min |
 | `ripple` | 0.5 ns fixed, 50 mV pp 23 MHz square on VDD, first ripple edge on the first START | spread_lsb, residue_mv | 20 min |
 | `edges` | ringing STOP, lone START, lone STOP, ±30 ns, RST_N in a sample, the first delay again after a RST_N pulse | bad_codes, repeat_codes | 11 min |
-| `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range | tau, t_rst, M, fit residual and mapped error of each range, plate residue, switch share | 3 to 3.5 min |
+| `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range, VREF from `ref_ohm` and `ref_nh` (10 ohm and 1 nH unless set with `--at`) | tau, t_rst, M, fit residual, step at zero and mapped error of each range before quantization, the share of 64 grid phases that pass 1.5 LSB for the measured transfer and for an exact exponential of the same gain, plate residue, switch share | 3 to 3.5 min |
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |

@@ -30,6 +30,37 @@ drivers run from a local supply filtered by 260 ohm and 120 pF (about 31 ns), wh
 about 0.2 us to settle after power-up, so RST_N should be held low that long. The power-up
 with this filter has not been simulated; the benches start from the operating point.
 
+## Reference input
+
+VREF is 1.20 V at every corner. It feeds the DAC drivers, which carry 10.9 pF of MIM on it,
+and through 22 ohm a reservoir of 94 pF of thin-oxide MOS capacitance (six nfet_01v8 of
+1000 x 2 um, 12,000 um2 of gate) from which the charging switches take the plates' charge.
+The reservoir's drop during a sample depends only on the charge drawn, and the pin refills it
+between samples, so the gain no longer depends on what drives VREF. The source may have up to
+20 ohm and 2 nH. The frontend bench was run at the bench's own 10 ohm and 1 nH, from an ideal
+source and from 20 ohm and 2 nH (`signoff sim signoff/tdc.toml frontend --corner C --samples 0
+--at ref_ohm=R --at ref_nh=L`, commit 64d09d1, schematic with the extracted array; the ideal
+source is 0.01 ohm and 1 pH). Fine range, map constant 254:
+
+| Corner | Source | M | Step at zero (codes a side) | Error before quantization (LSB) | Pass fraction |
+|---|---|---|---|---|---|
+| slow | ideal | 244.1 | 0.23 | 0.599 | 0.63 |
+| slow | 10 ohm, 1 nH | 244.1 | 0.23 | 0.599 | 0.77 |
+| slow | 20 ohm, 2 nH | 244.7 | 0.23 | 0.589 | 0.72 |
+| tt | ideal | 258.1 | 0.27 | 0.480 | 1.00 |
+| tt | 10 ohm, 1 nH | 258.0 | 0.27 | 0.479 | 1.00 |
+| tt | 20 ohm, 2 nH | 258.4 | 0.26 | 0.496 | 0.95 |
+| fast | ideal | 256.8 | 0.18 | 0.571 | 1.00 |
+| fast | 10 ohm, 1 nH | 256.6 | 0.18 | 0.553 | 1.00 |
+| fast | 20 ohm, 2 nH | 257.0 | 0.17 | 0.575 | 1.00 |
+
+M moves by at most 0.3% over the source impedances, where the switches on the pin moved it
+by 5% at slow. The pass fraction is the share of 64 grid phases at which the 16 delays stay
+within 1.5 LSB, and it moves with the gain at a fine scale, so the 0.2% fewer codes of the
+ideal source at slow cost it 0.14 with the same error before quantization. At the fast corner
+with 20 ohm and 2 nH, ±1 ns reads 126.1 codes from mid-scale by the fit, which is codes 1 and
+254, the ends of the allowed span.
+
 ## Key parameters
 
 Every figure comes from the clean-clone sign-off run of commit 2ddd225 (`.ci/run`, all
@@ -58,14 +89,26 @@ are over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) an
 | Plate residue 1 ns before a sample | fine | 0.171 (tt) | 0.171 | 0.347 (fast) | mV | fine bench, schematic |
 | Plate residue 1 ns before a sample | coarse | 0.172 (tt) | 0.172 | 0.423 (fast) | mV | coarse bench, schematic |
 | Plate residue with the supply ripple | fine | 0.246 (slow) | | 0.274 (fast) | mV | ripple bench, schematic |
-| Time constant tau | fine | 1.732 (fast) | 2.288 | 2.907 (slow) | ns | frontend bench, schematic |
-| Time constant tau | coarse | 8.151 (fast) | 10.756 | 14.154 (slow) | ns | frontend bench, schematic |
-| Map constant M measured | fine (map uses 272) | 264.5 (slow) | 278.1 | 278.1 (tt) | | frontend bench, schematic |
-| Map constant M measured | coarse (map uses 313) | 308.9 (slow) | 312.9 | 316.4 (fast) | | frontend bench, schematic |
 | DAC worst code-step error | 20 seeds, tt | 0.042 | | 0.089 | LSB | dac bench, extracted array |
 | Comparator offset, sigma | 30 seeds, tt | | 1.82 | | mV | comparator bench, schematic |
 | Comparator input noise, .noise estimate | integration phase | 102.9 (slow) | 129.7 | 160.4 (fast) | uV rms | comparator deck of the model bench, schematic |
 | Delay-cell delay after a VDD ramp | worse of two ramps | 2.61 (tt) | 2.61 | 3.238 (slow) | ns | startup bench, schematic |
+
+The front end has changed since that run: the charging switches take their charge from a
+local reference reservoir, and the fine resistors are shorter. Its own figures below come
+from the frontend bench (`signoff sim signoff/tdc.toml frontend --corner tt|slow|fast
+--samples 0`, commit 64d09d1, schematic with the extracted array, VREF from 10 ohm and
+1 nH). The whole-converter rows above have not been rerun on that commit.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Time constant tau | fine | 1.484 (fast) | 1.974 | 2.503 (slow) | ns | frontend bench, schematic |
+| Time constant tau | coarse | 7.970 (fast) | 10.460 | 13.745 (slow) | ns | frontend bench, schematic |
+| Map constant M measured | fine (map uses 254) | 244.1 (slow) | 258.0 | 258.0 (tt) | | frontend bench, schematic |
+| Map constant M measured | coarse (map uses 306) | 300.8 (slow) | 305.4 | 310.4 (fast) | | frontend bench, schematic |
+| Codes from mid-scale at +-1 ns, fit | fine | 80.4 (slow) | 102.5 | 125.8 (fast) | codes | frontend bench, schematic |
+| Error after map and endpoint fit, before quantization | fine, 16 delays | 0.479 (tt) | 0.479 | 0.599 (slow) | LSB | frontend bench, schematic |
+| Share of grid phases within 1.5 LSB | fine, 16 delays, 64 phases | 0.77 (slow) | 1.00 | 1.00 | | frontend bench, schematic |
 
 The comparator noise is a .noise estimate of the integration phase, because ngspice devices
 are silent in transient, and the model's SNDR uses it as one. The dense-sweep error counts
@@ -79,10 +122,11 @@ most 0.42 LSB (`doc/model.rst`).
 
 ![coarse range](coarse_transfer.png)
 
-The map constants are 272 (fine) and 313 (coarse), between the typical and slow values of M;
-the map constant note tells how they were chosen. At slow the fine range uses about ±74
-codes for ±0.95 ns, each about 1.65 LSB wide at the ends, and its error after the map is
-missed there. The attempts note gives the analysis and the four attempts.
+The map constants are 254 (fine) and 306 (coarse), between the typical and slow values of M;
+the map constant note tells how they were chosen. The plots come from the clean-clone run,
+with the earlier front end and the constants 272 and 313. At slow the fine range now uses
+about ±77 codes for ±0.95 ns (±74 in the plots), each about 1.6 LSB wide at the ends, and its
+error after the map was missed there. The attempts note gives the analysis and the attempts.
 
 ## Model curves
 
