@@ -33,7 +33,7 @@ RSUP supin sup1 0.5
 LSUP sup1 vddd 1n
 CDIE vddd 0 100p
 
-* reference source impedance, the datasheet's limit by default
+* reference source, 10 ohm and 1 nH unless set with --at ref_ohm=R --at ref_nh=L
 .param ref_ohm=10 ref_nh=1
 VREFS refin 0 {vref}
 RREF refin ref1 {ref_ohm}
