@@ -133,8 +133,11 @@ def step_at_zero(delays, differences, amplitude, tau, skew):
         curve = charging_curve(delays / scale, p[0], p[1], p[2])
         return (curve + p[3] * np.sign(shifted)) / level - differences / level
 
-    fit = least_squares(residuals, [amplitude, tau / scale, skew / scale, 0.0],
-                        bounds=([0, 1e-3, -0.5, -level], [np.inf, np.inf, 0.5, level]))
+    try:
+        fit = least_squares(residuals, [amplitude, tau / scale, skew / scale, 0.0],
+                            bounds=([0, 1e-3, -0.5, -level], [np.inf, np.inf, 0.5, level]))
+    except ValueError as error:
+        raise FrontendError(f"the fit with a step at zero cannot start: {error}") from None
     if not fit.success:
         raise FrontendError("the fit with a step at zero did not converge")
     return float(fit.x[3])

@@ -222,3 +222,10 @@ def test_step_at_zero_costs_phases():
     assert clean["pass_fraction_fine"] == clean["pass_fraction_ideal_fine"] > 0.75
     assert stepped["pass_fraction_fine"] == 0.0
     assert stepped["pass_fraction_ideal_fine"] > 0.5
+
+
+def test_step_fit_with_a_skew_beyond_the_range_fails():
+    delays = np.linspace(-0.95e-9, 0.95e-9, 16)
+    differences = frontend.charging_curve(delays, 1.0, 2.5e-9, 0.0)
+    with pytest.raises(frontend.FrontendError):
+        frontend.step_at_zero(delays, differences, 1.0, 2.5e-9, 2e-9)
