@@ -121,6 +121,73 @@ attempts note on the ripple row), so a code that sits near a decision threshold 
 the step. The 100 ps codes are the ones signed off. Moving an end code by one moves the
 endpoint fit, which is why the fine row at tt and fast moves by 0.16 to 0.29 LSB.
 
+Sampling windows
+----------------
+
+At a 100 ps maximum step the held plate difference of the whole converter at slow landed up
+to 0.9 code from its converged value (E1 in the design review). We compared the ways of
+resolving the sampling window on the speed deck at slow (three conversions at +2, -2 and
++900 ps, the deck of commit 7468ba4 in plain ngspice with ``rusage``), against the same deck
+at a 10 ps maximum step everywhere. The held difference is read where ARM falls, after the
+switches have opened and before the first comparator clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (speed deck, slow)
+     - Held difference at +2, -2, +900 ps (mV)
+     - Newton iterations
+     - Largest step in a window
+   * - 10 ps maximum step everywhere
+     - 0.269, -1.156, 265.040
+     - 104,870
+     - 10 ps
+   * - 20 ps everywhere, reltol 1e-4
+     - 0.229, -1.199, 265.070
+     - 65,981
+     - 20 ps
+   * - 20 ps everywhere
+     - 0.329, -1.244, 264.963
+     - 59,241
+     - 20 ps
+   * - 100 ps (the decks before)
+     - -0.572, -0.920, 263.742
+     - 18,357
+     - 100 ps
+   * - 100 ps, reltol 1e-4
+     - 0.245, -1.190, 264.892
+     - 41,850
+     - 100 ps
+   * - 100 ps, a breakpoint every 20 ps in the windows
+     - 0.262, -1.077, 265.078
+     - 26,300
+     - under 20 ps
+   * - 100 ps, a breakpoint every 35 ps in the windows
+     - 0.288, -1.290, 265.261
+     - 22,774
+     - 18.7 ps
+   * - 100 ps, a breakpoint every 40 ps in the windows
+     - 0.050, -1.169, 263.901
+     - 22,020
+     - 21.2 ps
+   * - 250 ps, a breakpoint every 35 ps in the windows
+     - 0.288, -1.279, 264.682
+     - 18,177
+     - 18.7 ps
+
+One code at slow is about 3.8 mV. A breakpoint makes ngspice restart its step at a tenth of
+the spacing and double it from there, so a spacing of 35 ps gives steps of at most 18.7 ps
+and about 7.6 ps on average. The decks therefore place a breakpoint every 35 ps (a PWL source
+that drives only a resistor) from 0.1 ns before every rising input edge to 5 ns after it,
+which covers the first decision at slow, 4.8 ns after the later edge. The held differences
+then agree with the 10 ps run within 0.22 mV (0.06 code), where the decks before missed by up
+to 1.3 mV. The windows cost about a quarter more iterations on this deck. The 40 ps spacing
+shows that a step just over 20 ps can already miss by 1.1 mV.
+
+A 100 ps step also stretches the conversion itself: the delay cells' slow ramps are
+integrated coarsely, and the speed deck at slow reads 73.90 ns (100 ps) against 71.86 ns
+(10 ps). The conversion-time figure is therefore about 3% pessimistic.
+
 What a run costs now
 --------------------
 

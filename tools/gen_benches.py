@@ -132,9 +132,7 @@ def deck(bench):
         out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} tdc_hd__inv_1")
     out += ["",
             "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
-            "* Device bypass skips the controller's idle cells and saves about 15%; with the",
-            "* sampling windows resolved it moves no held difference by more than 0.2 mV.",
-            ".options klu bypass=1",
+            ".options klu",
             "",
             ".control",
             "set num_threads=1",
