@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
 CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow model dnl clean
+.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow model dnl agree clean
 
 all: rtl
 
@@ -95,6 +95,16 @@ model: setup rtl gds $(MODEL_PARAMETERS)
 
 dnl: setup rtl gds $(MODEL_PARAMETERS)
 	$(PYTHON) -m tdc.model_run dnl $(MODEL_PARAMETERS) doc/model_dnl.csv doc/model_dnl.png
+
+# the agreement bench at CORNER, outside CI: make agree CORNER=slow
+# Sign-off judges its rows at tt alone. At slow and fast signoff sim holds the same figures
+# to the same limits, so the codes and held differences are printed whatever the verdict.
+AGREE_DIR := build/agree/$(CORNER)
+
+agree: setup rtl gds
+	rm -rf $(AGREE_DIR)
+	signoff sim signoff/tdc.toml agree --corner $(CORNER) --samples 0 --out $(AGREE_DIR); \
+	status=$$?; cat $(AGREE_DIR)/spec/agree/$(CORNER)/command.log; exit $$status
 
 clean:
 	rm -rf build

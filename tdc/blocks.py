@@ -176,10 +176,25 @@ def frontend_parameters(run_dir):
         sides = side_ratio(samples, *start)
         fitted = difference_fit(samples, sides, *start)
         tau = math.sqrt(fitted["tau_p"] * fitted["tau_n"])
+        delays, residual = front_end_residual(samples, vref, fitted)
         result[name] = dict(fitted, vref=vref, lsb_v=lsb[name], ratio=vref / lsb[name],
                             side_ratio=sides, tau=tau,
-                            m=vref / lsb[name] * math.exp(-fitted["t_rst"] / tau))
+                            m=vref / lsb[name] * math.exp(-fitted["t_rst"] / tau),
+                            residual_delays=delays, residual_v=residual)
     return result
+
+
+def front_end_residual(samples, vref, fitted):
+    """The delays and the measured plate difference less the model's exponentials, in V.
+
+    The model charges both plates from the mean VREF, so the residual is taken against that
+    and not against each sample's own VREF as in the fit. The model then holds exactly the
+    measured difference at these delays."""
+    delays = np.array([sample["delay"] for sample in samples])
+    measured = np.array([sample["hold_p"] - sample["hold_n"] for sample in samples])
+    plate_p, plate_n = model.charged_plates(delays, vref, fitted["tau_p"], fitted["tau_n"],
+                                            fitted["t_rst"], fitted["skew"])
+    return [float(value) for value in delays], [float(value) for value in measured - (plate_p - plate_n)]
 
 
 def corner_temperature():
@@ -201,6 +216,10 @@ def measure(run_dir, header, netlist):
     for name in BLOCK_DECKS:
         run_deck(name, name, run_dir, header, netlist)
     parameters = gather(run_dir)
+    try:
+        check(parameters)
+    except (ValueError, KeyError, TypeError) as error:
+        raise BlockError(f"the block runs gave no usable parameters ({error})") from None
     with open(os.path.join(run_dir, PARAMETERS_FILE), "w") as handle:
         json.dump(parameters, handle, indent=1)
     return parameters
@@ -228,15 +247,35 @@ def gather(run_dir):
     }
 
 
+RANGE_KEYS = ("vref", "tau_p", "tau_n", "t_rst", "skew", "ratio", "lsb_v", "side_ratio", "tau", "m",
+              "fit_residual_v")
+CORNER_KEYS = ("temperature", "offset", "noise_estimate", "coupling", "unit_farad")
+
+
+def check(parameters):
+    """Every value that a reader of the parameters uses, present and finite; the residual
+    given at increasing delays of the front end."""
+    if not isinstance(parameters["corner"], str):
+        raise ValueError("the corner is not named")
+    for key in CORNER_KEYS:
+        if not math.isfinite(float(parameters[key])):
+            raise ValueError(f"{key} is not finite")
+    for name in frontend.RANGES:
+        side = parameters["ranges"][name]
+        for key in RANGE_KEYS:
+            if not math.isfinite(float(side[key])):
+                raise ValueError(f"{name} {key} is not finite")
+        delays = [float(value) for value in side["residual_delays"]]
+        if len(delays) != frontend.DELAYS:
+            raise ValueError(f"{name}: the residual needs {frontend.DELAYS} delays, not {len(delays)}")
+        model_parameters(parameters, name)
+
+
 def load(path):
     try:
         with open(path) as handle:
             parameters = json.load(handle)
-        for name in frontend.RANGES:
-            for key in ("vref", "tau_p", "tau_n", "t_rst", "skew", "ratio"):
-                float(parameters["ranges"][name][key])
-        for key in ("temperature", "offset", "noise_estimate", "coupling", "unit_farad"):
-            float(parameters[key])
+        check(parameters)
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BlockError(f"{path}: no usable parameters ({error})") from None
     return parameters
@@ -247,6 +286,17 @@ def model_parameters(parameters, range_name, **changes):
     values = dict(vref=side["vref"], tau_p=side["tau_p"], tau_n=side["tau_n"], t_rst=side["t_rst"],
                   skew=side["skew"], ratio=side["ratio"], unit_farad=parameters["unit_farad"],
                   offset=parameters["offset"], noise_estimate=parameters["noise_estimate"],
-                  temperature=parameters["temperature"], coupling=parameters["coupling"])
+                  temperature=parameters["temperature"], coupling=parameters["coupling"],
+                  residual_delays=tuple(side["residual_delays"]), residual=tuple(side["residual_v"]))
     values.update(changes)
     return model.Parameters(**values)
+
+
+def ideal_parameters(parameters, range_name):
+    """An ideal quantizer at the corner's gain: an exact exponential with the range's tau and
+    M, reached with t_rst at zero and C_T/C_u equal to M, and nothing else."""
+    side = parameters["ranges"][range_name]
+    return model.Parameters(vref=side["vref"], tau_p=side["tau"], tau_n=side["tau"], t_rst=0.0, skew=0.0,
+                            ratio=side["m"], unit_farad=parameters["unit_farad"], offset=0.0,
+                            noise_estimate=0.0, temperature=parameters["temperature"], coupling=0.0,
+                            mismatch=False, thermal=False)

@@ -31,7 +31,9 @@ RAMP_SPAN = 0.95
 class Parameters:
     """One range at one corner. Times in s, voltages in V, coupling in s/V. The comparator
     noise is the .noise estimate of its input-referred noise, drawn at every decision, and
-    thermal turns it and kT/C on together."""
+    thermal turns it and kT/C on together. The residual is what the front end's measured
+    plate difference leaves over the two exponentials, in V at the front end's delays;
+    empty, it is zero."""
     vref: float
     tau_p: float
     tau_n: float
@@ -46,9 +48,39 @@ class Parameters:
     ripple: float = 0.0
     mismatch: bool = True
     thermal: bool = True
+    residual_delays: tuple = ()
+    residual: tuple = ()
+
+    def __post_init__(self):
+        delays = np.asarray(self.residual_delays, dtype=float)
+        values = np.asarray(self.residual, dtype=float)
+        if len(delays) != len(values) or len(values) == 1:
+            raise ValueError("the residual needs one value at each of at least two delays")
+        if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(values)) and np.all(np.diff(delays) > 0)):
+            raise ValueError("the residual's delays must increase and its values be finite")
 
     def total_farad(self):
         return self.ratio * self.unit_farad
+
+    def unit_step(self):
+        """VREF C_u/C_T, the DAC step of a converter without mismatch."""
+        return self.vref / self.ratio
+
+    def residual_at(self, delays):
+        """The front end's residual, linear in delay between its points and held beyond them."""
+        delays = np.asarray(delays, dtype=float)
+        if not len(self.residual):
+            return np.zeros_like(delays)
+        return np.interp(delays, self.residual_delays, self.residual)
+
+
+def charged_plates(delays, vref, tau_p, tau_n, t_rst, skew):
+    """Both plates at the hold time: the leading side connects at its edge, and both open
+    t_rst after the later edge."""
+    lead = np.asarray(delays, dtype=float) - skew
+    plate_p = vref * (1.0 - np.exp(-(t_rst + np.maximum(0.0, lead)) / tau_p))
+    plate_n = vref * (1.0 - np.exp(-(t_rst + np.maximum(0.0, -lead)) / tau_n))
+    return plate_p, plate_n
 
 
 class Converter:
@@ -88,19 +120,28 @@ class Converter:
         delays = np.asarray(delays, dtype=float)
         start = times + np.maximum(0.0, -delays)
         stop = times + np.maximum(0.0, delays)
-        effective = delays - p.skew + p.coupling * (self.supply(stop) - self.supply(start))
+        seen = delays + p.coupling * (self.supply(stop) - self.supply(start))
 
-        # the leading side connects at its edge, both open t_rst after the later edge
-        on_p = p.t_rst + np.maximum(0.0, effective)
-        on_n = p.t_rst + np.maximum(0.0, -effective)
-        plate_p = p.vref * (1.0 - np.exp(-on_p / p.tau_p))
-        plate_n = p.vref * (1.0 - np.exp(-on_n / p.tau_n))
+        plate_p, plate_n = charged_plates(seen, p.vref, p.tau_p, p.tau_n, p.t_rst, p.skew)
+
+        # the residual was measured on the difference alone, so each plate takes half
+        residual = p.residual_at(seen)
+        plate_p = plate_p + residual / 2
+        plate_n = plate_n - residual / 2
 
         if p.thermal:
             temperature = BOLTZMANN * p.temperature
             plate_p = plate_p + self.rng.normal(0.0, math.sqrt(temperature / (self.totals_p * p.unit_farad)), len(delays))
             plate_n = plate_n + self.rng.normal(0.0, math.sqrt(temperature / (self.totals_n * p.unit_farad)), len(delays))
         return plate_p, plate_n
+
+    def held(self, delays, times=None):
+        """Plate difference before the first decision, in codes of the unit step."""
+        delays = np.asarray(delays, dtype=float)
+        if times is None:
+            times = stimulus.PERIOD * np.arange(len(delays))
+        plate_p, plate_n = self.plates(delays, times)
+        return (plate_p - plate_n) / self.parameters.unit_step()
 
     def convert(self, delays, times=None):
         """8-bit offset-binary codes. Each decision raises the lower side's next plate."""
@@ -229,3 +270,13 @@ def code_difference(model_codes, transistor_codes):
     if any(code is None for code in transistor_codes):
         raise ValueError("a transistor conversion is missing")
     return int(worst(np.asarray(model_codes) - np.asarray(transistor_codes)))
+
+
+def held_difference(model_held, transistor_held):
+    """Worst |difference| between the held differences of the model and the transistors
+    at the same delays, in codes."""
+    if len(model_held) != len(transistor_held) or not len(model_held):
+        raise ValueError("the two lists of held differences differ in length")
+    if any(value is None or not math.isfinite(value) for value in transistor_held):
+        raise ValueError("a transistor conversion has no held difference")
+    return worst(np.asarray(model_held, dtype=float) - np.asarray(transistor_held, dtype=float))

@@ -17,8 +17,15 @@ def converter(parameters, range_name, **changes):
                            np.random.default_rng(seed()))
 
 
+def ideal_sndr(parameters, range_name):
+    """SNDR of an ideal quantizer at the corner's gain, on the same sinusoid and map."""
+    ideal = model.Converter(blocks.ideal_parameters(parameters, range_name), np.random.default_rng(seed()))
+    return model.sine_sndr(ideal, range_name)
+
+
 def figures(parameters):
-    result = {"sndr_db": model.sine_sndr(converter(parameters, "fine"), "fine")}
+    result = {"sndr_db": model.sine_sndr(converter(parameters, "fine"), "fine"),
+              "sndr_ideal_db": ideal_sndr(parameters, "fine")}
     _, dnl, inl = model.linearity(converter(parameters, "fine").convert(model.ramp("fine")), "fine")
     result["dnl_lsb"] = model.worst(dnl)
     result["inl_lsb"] = model.worst(inl)
@@ -42,6 +49,7 @@ def parameter_lines(parameters):
             f"ratio_{name} = {side['ratio']:.1f}",
             f"side_ratio_{name} = {side['side_ratio']:.4f}",
             f"fit_residual_{name}_mv = {side['fit_residual_v'] * 1e3:.3f}",
+            f"residual_{name}_codes = {max(abs(value) for value in side['residual_v']) / side['lsb_v']:.3f}",
         ]
     lines += [
         f"offset_mv = {parameters['offset'] * 1e3:.4f}",

@@ -17,9 +17,11 @@ def converter(parameters, range_name):
 
 def print_sndr(parameters, range_name):
     value = model.sine_sndr(converter(parameters, range_name), range_name)
+    ideal = model.Converter(blocks.ideal_parameters(parameters, range_name), np.random.default_rng(model.FIXED_SEED))
     amplitude = 2 * model.SINE_AMPLITUDE[range_name] * 1e9
     print(f"model, {range_name} range, {parameters['corner']} block runs: "
-          f"SNDR {value:.2f} dB for a {amplitude:.1f} ns peak-to-peak sinusoidal delay")
+          f"SNDR {value:.2f} dB for a {amplitude:.1f} ns peak-to-peak sinusoidal delay, "
+          f"{model.sine_sndr(ideal, range_name):.2f} dB for an ideal quantizer at the same gain")
 
 
 def record_dnl(parameters, csv_path, png_path):

@@ -1,0 +1,94 @@
+import math
+
+import numpy as np
+import pytest
+
+from tdc import agree_bench, conversions, stimulus
+
+BENCH = stimulus.BENCHES["fine"]
+LSB = 3.9e-3
+STEP = 50e-12
+
+
+def sar_columns(held, drop=(), forced=(), incomplete=()):
+    """A fine-bench trace in which an exact SAR converts each held difference (V) and DONE
+    loads DOUT. Samples in drop have no conversion, those in forced a time-out's 255 with
+    OVR and no decision, and those in incomplete lose their last decision."""
+    time = np.arange(0.0, BENCH.stop_time, STEP)
+    names = ["xtdc.topp", "xtdc.topn", "xtdc.valid", "xtdc.outp", "xtdc.clkc", "done", "ovr", "rng"]
+    names += [f"dout{bit}" for bit in range(8)]
+    trace = {name: np.zeros_like(time) for name in names}
+    trace["vddd"] = np.full_like(time, 1.8)
+    for index, value in enumerate(held):
+        if index in drop:
+            continue
+        base = BENCH.period_start(index)
+        inside = (time >= base) & (time < base + stimulus.PERIOD)
+        word = 255
+        if index not in forced:
+            difference, word = value, 0
+            for k in range(8 if index not in incomplete else 7):
+                rise = base + 10e-9 + 5e-9 * k
+                bit = int(difference > 0)
+                word = word << 1 | bit
+                after = inside & (time >= (base if k == 0 else rise - 4.5e-9))
+                trace["xtdc.topp"][after] = 0.3 + difference / 2
+                trace["xtdc.topn"][after] = 0.3 - difference / 2
+                trace["xtdc.clkc"][(time >= rise - 1e-9) & (time < rise + 1e-9)] = 1.8
+                trace["xtdc.outp"][(time >= rise - 0.3e-9) & (time < rise + 2e-9)] = 1.8 * bit
+                trace["xtdc.valid"][(time >= rise) & (time < rise + 2e-9)] = 1.8
+                if k < 7:
+                    difference -= (1 if bit else -1) * conversions.UNITS[k] * LSB
+            if index in incomplete:
+                word <<= 1
+        loaded = inside & (time >= base + 60e-9)
+        for bit in range(8):
+            trace[f"dout{bit}"][loaded] = 1.8 * ((word >> bit) & 1)
+        trace["ovr"][loaded] = 1.8 * (index in forced)
+        trace["done"][loaded & (time < base + 80e-9)] = 1.8
+    return time, trace
+
+
+def write(folder, held, **options):
+    time, trace = sar_columns(held, **options)
+    names = list(trace)
+    with open(folder / "trace.txt", "w") as handle:
+        handle.write("time " + " ".join(f"v({name})" for name in names) + "\n")
+        table = np.column_stack([time] + [trace[name] for name in names])
+        np.savetxt(handle, table, fmt="%.6e")
+
+
+HELD = [(-90.3 + 12.1 * k) for k in range(16)]
+
+
+def test_codes_and_held_differences_per_sample(tmp_path):
+    write(tmp_path, [value * LSB for value in HELD])
+    codes, held, lsb = agree_bench.transistor_conversions(str(tmp_path))
+    assert codes == [128 + math.floor(value) for value in HELD]
+    assert held == pytest.approx(HELD, abs=1e-4)
+    assert lsb == pytest.approx(LSB, rel=1e-6)
+
+
+def test_a_sample_without_a_single_complete_conversion_has_no_held_difference(tmp_path):
+    write(tmp_path, [value * LSB for value in HELD], drop=(2,), forced=(5,), incomplete=(9,))
+    codes, held, _ = agree_bench.transistor_conversions(str(tmp_path))
+    assert codes[2] is None and held[2] is None
+    assert codes[5] is None and held[5] is None
+    assert codes[9] is not None and held[9] is None
+    assert held[0] == pytest.approx(HELD[0], abs=1e-4) and held[15] == pytest.approx(HELD[15], abs=1e-4)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(conversions.TraceError):
+        agree_bench.transistor_conversions(str(tmp_path))
+
+
+def test_trace_without_the_comparator_clock_fails(tmp_path):
+    time, trace = sar_columns([value * LSB for value in HELD])
+    del trace["xtdc.clkc"]
+    names = list(trace)
+    with open(tmp_path / "trace.txt", "w") as handle:
+        handle.write("time " + " ".join(f"v({name})" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack([time] + [trace[name] for name in names]), fmt="%.6e")
+    with pytest.raises(conversions.TraceError):
+        agree_bench.transistor_conversions(str(tmp_path))
