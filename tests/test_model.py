@@ -421,3 +421,31 @@ def test_incomplete_or_garbled_parameters_fail(tmp_path, change):
     path.write_text(json.dumps(parameters))
     with pytest.raises(blocks.BlockError):
         blocks.load(str(path))
+
+
+# DAC step of the plate difference
+
+def step_samples(lsb, share, delays=(-0.5e-9, 0.3e-9)):
+    samples = []
+    for delay in delays:
+        lower, other = 127 * lsb * (1 + share), 127 * lsb * share
+        rise_p, rise_n = (lower, other) if delay < 0 else (other, lower)
+        samples.append({"delay": delay, "hold_p": 0.2, "hold_n": 0.3,
+                        "step_p": 0.2 + rise_p, "step_n": 0.3 + rise_n})
+    return samples
+
+
+def test_differential_step_takes_off_the_other_plate():
+    assert blocks.differential_step(step_samples(3.67e-3, 0.005)) == pytest.approx(3.67e-3, rel=1e-9)
+    assert blocks.differential_step(step_samples(3.67e-3, 0.0)) == pytest.approx(3.67e-3, rel=1e-9)
+    # the lower plate's rise alone would be 0.5% high
+    assert blocks.differential_step(step_samples(3.67e-3, 0.005)) < 0.999 * 127 * 3.67e-3 * 1.005 / 127
+
+
+def test_differential_step_with_swapped_plates_fails():
+    samples = step_samples(3.67e-3, 0.005)
+    for sample in samples:
+        sample["step_p"], sample["step_n"] = sample["step_n"] - 0.1, sample["step_p"] + 0.1
+        sample["hold_p"], sample["hold_n"] = sample["hold_n"] - 0.1, sample["hold_p"] + 0.1
+    with pytest.raises(blocks.BlockError):
+        blocks.differential_step(samples)
