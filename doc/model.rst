@@ -16,9 +16,9 @@ t_rst after the later edge. For a delay dt (STOP minus START) the plates hold
    V_P = V_{REF}\,(1 - e^{-(t_{rst} + \max(0,\,u))/\tau_P}), \qquad
    V_N = V_{REF}\,(1 - e^{-(t_{rst} + \max(0,\,-u))/\tau_N}), \qquad u = dt - t_{skew}
 
-A single exponential a side does not describe the front end exactly. The switches' channel
-charge, the step at zero delay and the supply droop under the drivers leave a residual that
-the fit cannot take up, so the model adds the one that the front-end deck measured. At each
+A single exponential a side does not describe the front end exactly. The fit leaves a
+residual of up to 0.35 code in the fine range and 0.08 code in the coarse range, so the
+model adds the one that the front-end deck measured. At each
 of its 16 delays dt_k the residual is the measured plate difference less the two
 exponentials above, and in between it is linear in delay:
 
@@ -39,8 +39,9 @@ without mismatch.
 For example, at slow the fine residual is +0.35 code at +63.3 ps and -0.19 code at -63.3 ps,
 a step at zero delay that the exponentials smooth over. The model joins the two by a
 straight line, because the deck tells nothing finer. The fine residual is not smooth
-elsewhere either: neighbouring delays differ by up to 0.4 code in sign and size (tt, +63.3
-to +316.7 ps), so the interpolation between the points is only as good as the points.
+elsewhere either. At tt it goes from +0.23 to -0.21 code between +63.3 and +316.7 ps, and
+part of that comes from the deck's time step (see the last section), so the interpolation
+between the points is only as good as the points.
 
 Top-plate sampling adds a Gaussian of sqrt(kT/C_T) to each plate at the corner's
 temperature. A supply step between the two edges moves u by the coupling coefficient times
@@ -79,11 +80,15 @@ The model bench runs three decks one after the other on the corner's models and 
 Each plate alone is fitted with its own tau, t_rst, skew and a common shift, and only the
 ratio tau_P/tau_N is kept from that fit, because the plates alone fit the single exponential
 less well than their difference does. tau, t_rst and skew then come from a fit of the plate
-difference with that ratio held, and the residual is what that fit leaves. The bench
-writes every parameter to ``model_parameters.json`` in its run folder, and a reader of the
-file (``tdc/model_run.py``, ``tools/plot_sndr.py``) checks on load that every value it uses
-is there and finite and that the residual has one value at each of 16 increasing delays.
-The comparator noise is a .noise estimate, because ngspice
+difference with that ratio held, and the residual is what that fit leaves. The DAC step is
+the rise of the plate difference when the deck raises the lower side's 127 units, that is
+the lower plate's rise less the other plate's. The other plate floats and follows through
+the 13.9 fF between the plates by about 0.5%, and the SAR decides on the difference, so
+C_T/C_u in the model is VREF over that step and counts the coupling (see the failure note on
+the model's DAC step). The bench writes every parameter to ``model_parameters.json`` in its
+run folder, and a reader of the file (``tdc/model_run.py``, ``tools/plot_sndr.py``) checks
+on load that every value it uses is there and finite and that the residual has one value at
+each of 16 increasing delays. The comparator noise is a .noise estimate, because ngspice
 devices are silent in transient, so every noise figure of the model is an estimate as well.
 
 Note that the coupling deck steps VDD at the die by 10 mV midway between the two edges,
@@ -136,9 +141,9 @@ Results
 
 These are model figures on schematic block runs (the capacitor array extracted from its
 drawn layout), from ``signoff sim signoff/tdc.toml model --corner tt|slow|fast --samples 0``
-on commit 2f99aca, with the fixed seed. The columns in brackets are the same bench before the
-residual was added (commit b05518e, and the same figures in the clean-clone sign-off run of
-commit 2ddd225). The block runs themselves gave the same parameters in both.
+on commit 76f9aea, with the fixed seed. The figures in brackets are the same bench with the
+single exponential and the lower plate's step (commit b05518e, and the same figures in the
+clean-clone sign-off run of commit 2ddd225). The block runs gave the same fits in both.
 
 .. list-table::
    :header-rows: 1
@@ -150,56 +155,62 @@ commit 2ddd225). The block runs themselves gave the same parameters in both.
      - fast
    * - sndr_db
      - at least 44 dB (tt, slow)
-     - 45.76 (45.91)
-     - 44.08 (44.20)
-     - 46.85 (46.99)
+     - 45.74 (45.91)
+     - 44.26 (44.20)
+     - 46.82 (46.99)
    * - sndr_ideal_db
      -
-     - 46.19
-     - 44.43
-     - 47.36
+     - 46.29
+     - 44.51
+     - 47.61
    * - dnl_lsb (stretch)
      - 0.5 LSB (tt)
-     - 0.087 (0.076)
-     - 0.084 (0.049)
-     - 0.093 (0.092)
+     - 0.074 (0.076)
+     - 0.090 (0.049)
+     - 0.087 (0.092)
    * - inl_lsb
      -
-     - 0.452 (0.286)
-     - 0.388 (0.254)
-     - 0.500 (0.472)
+     - 0.496 (0.286)
+     - 0.324 (0.254)
+     - 0.544 (0.472)
    * - dense_error_fine_lsb
      -
-     - 1.099 (1.146)
-     - 1.609 (1.763)
-     - 1.618 (1.551)
+     - 1.866 (1.146)
+     - 2.102 (1.763)
+     - 1.203 (1.551)
    * - dense_error_coarse_lsb
      -
-     - 1.501 (1.514)
-     - 1.550 (1.607)
-     - 1.276 (1.276)
+     - 1.020 (1.514)
+     - 1.935 (1.607)
+     - 0.955 (1.276)
    * - dense_error_lsb
      - 1.5 LSB
-     - 1.501 (1.514)
-     - 1.609 (1.763)
-     - 1.618 (1.551)
+     - 1.866 (1.514)
+     - 2.102 (1.763)
+     - 1.203 (1.551)
    * - centre_error_fine_lsb
      -
-     - 0.557 (0.347)
-     - 0.535 (0.346)
-     - 0.514 (0.417)
+     - 0.599 (0.347)
+     - 0.481 (0.346)
+     - 0.529 (0.417)
    * - centre_error_coarse_lsb
      -
-     - 0.067 (0.118)
-     - 0.153 (0.127)
-     - 0.181 (0.181)
+     - 0.095 (0.118)
+     - 0.171 (0.127)
+     - 0.214 (0.181)
 
-The converter's own errors cost 0.43 dB at tt, 0.35 dB at slow and 0.51 dB at fast against an
-ideal quantizer at the same gain. At slow the model's SNDR is 0.08 dB above the limit, and
-the ideal quantizer's only 0.43 dB, so model_sndr at slow is set by the gain and has almost
-no room for the converter's errors. The residual costs the fine range about 0.15 dB and
-raises its code-centre error by 0.1 to 0.2 LSB, because the map cannot take up an error that
-changes sign from one delay to the next.
+Against an ideal quantizer at the same gain, the converter's own errors cost 0.55 dB at tt,
+0.25 dB at slow and 0.79 dB at fast. At slow the model's SNDR is 0.26 dB above the limit and
+the ideal quantizer's 0.51 dB, so model_sndr at slow is set mostly by the gain, which the
+specification leaves untrimmed.
+
+Two changes moved these figures. The residual alone (the same bench on commit 2f99aca, still
+with the lower plate's step) cost 0.12 to 0.15 dB of SNDR and raised the fine code-centre
+error by 0.1 to 0.2 LSB, because the map cannot take up an error that changes sign from one
+delay to the next. The step of the difference is 0.5% smaller than the lower plate's, so
+C_T/C_u and M rose by 0.5%. That moves where the ends of the dense sweep fall within their
+codes, and the dense error, which counts the quantization of the end points, rose at tt and
+slow and fell at fast by up to half an LSB.
 
 The parameters that the same runs used:
 
@@ -227,21 +238,21 @@ The parameters that the same runs used:
      - 3.7 / 1.1
      - 1.9 / 0.5
    * - M, fine / coarse
-     - 276.8 / 312.9
-     - 269.4 / 308.9
-     - 276.9 / 316.5
-   * - C_T/C_u, fine
-     - 325.5
-     - 319.8
-     - 332.3
+     - 278.2 / 314.4
+     - 270.6 / 310.2
+     - 278.5 / 318.3
+   * - C_T/C_u, fine (VREF over the step of the difference)
+     - 327.1
+     - 321.2
+     - 334.3
    * - worst residual of the difference fit, fine / coarse (mV)
      - 0.85 / 0.13
      - 1.30 / 0.21
      - 0.77 / 0.29
    * - worst residual taken into the model, fine / coarse (codes)
-     - 0.231 / 0.032
-     - 0.347 / 0.055
-     - 0.212 / 0.081
+     - 0.232 / 0.032
+     - 0.348 / 0.055
+     - 0.214 / 0.081
    * - comparator offset (mV)
      - -0.039
      - -0.039
@@ -261,82 +272,233 @@ The parameters that the same runs used:
 
 The comparator offset is the same at every corner because the nominal offset lies inside
 the comparator deck's last bisection bracket of 0.08 mV, and the deck reports the middle of
-that bracket. M here is C_T/C_u e^(-t_rst/tau) with the model's own fit, and differs by up to
-2% from the single-exponential fit in the map constant note.
+that bracket. M here is C_T/C_u e^(-t_rst/tau) with the model's own fit and step, and differs by up to 2.3%
+from the frontend bench's figure in the map constant note, which comes from a single
+exponential and the lower plate's step.
 
 The DNL record of the fine range at tt (``make dnl``) is kept with its plot beside this note.
 
 With the third fine strip of side P left out (the planted resistor fault), the model bench
-on a patched copy of commit 2f99aca read tau_P/tau_N of 1.45 and an SNDR of 20.65 dB at tt,
-against 44.53 dB for the ideal quantizer at its gain (``signoff sim signoff/tdc.toml model
+on a patched copy of commit 76f9aea read tau_P/tau_N of 1.45 and an SNDR of 20.64 dB at tt,
+against 43.96 dB for the ideal quantizer at its gain (``signoff sim signoff/tdc.toml model
 --corner tt --samples 0``). Before the residual was added it read 20.69 dB at tt and 20.82 dB
 at slow.
 
-The agreement bench runs the front-end and comparator decks, the whole converter at the 16
-fine delays (``benches/fine.spice``) and the model at the same delays with no mismatch and
-no noise, and prints the worst code difference.
+Agreement with the transistors
+------------------------------
 
-In the clean-clone sign-off run of commit 2ddd225 (schematic with the extracted array
-against the model, tt) the worst difference was 1 code, at the limit of the
-specification's ±1 LSB:
+The agreement bench runs the front-end, comparator and coupling decks, the whole converter
+at the 16 fine delays (``benches/fine.spice``) and the model at the same delays with no
+mismatch and no noise. It prints, for each delay, the code and the plate difference held
+before the first decision on both sides, then two figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row
+   * - error_lsb
+     - worst code difference over the 16 delays
+     - model_agreement, at most 1 LSB at tt
+   * - held_error_codes
+     - worst difference of the held differences over the 16 delays, in codes
+     - held_agreement, at most 0.5 codes at tt
+   * - dac_lsb_mv, model_lsb_mv
+     - the whole converter's DAC step, fitted from the switched steps of its own run, and the
+       model's VREF C_u/C_T
+     -
+
+The transistors' held difference is read 50 ps before the first comparator clock, in the
+run's own DAC step, as the whole-converter benches print it. The model's is V_P - V_N over
+its own step. A missing conversion counts as 256 in both figures, so both rows fail. The
+held difference tells more than the code. Every transistor code is 128 plus its held
+difference rounded down, so two held differences 0.02 code apart can still read one code
+apart when they straddle a threshold, while a half-code bias that reads the same codes
+shows in the held difference alone.
+
+Sign-off runs the bench at tt, where the specification compares the model with the
+transistors. ``make agree CORNER=slow`` (or fast, or tt) runs it at any corner outside CI
+with ``signoff sim signoff/tdc.toml agree --corner CORNER --samples 0 --out
+build/agree/CORNER``. It prints the summary of signoff sim with both rows held to their
+limits at that corner, then the bench's own output, and leaves the run, with the block
+decks, the whole-converter trace and ``model_parameters.json``, in ``build/agree/CORNER/``.
+Each run takes about 30 CPU-minutes, 27 of them in the whole-converter deck.
+
+These are the runs of ``make agree CORNER=tt``, ``make agree CORNER=slow`` and ``make agree
+CORNER=fast`` on commit 76f9aea (model on schematic block runs, against the schematic with
+the extracted array). Each cell gives the code and, in brackets, the held difference in codes.
 
 .. list-table::
    :header-rows: 1
 
    * - Delay (ps)
-     - Transistors
-     - Model
+     - tt, transistors
+     - tt, model
+     - slow, transistors
+     - slow, model
+     - fast, transistors
+     - fast, model
    * - -950.0
-     - 33
-     - 33
+     - 33 (-94.71)
+     - 33 (-94.86)
+     - 53 (-74.24)
+     - 54 (-73.99)
+     - 10 (-117.40)
+     - 10 (-117.53)
    * - -823.3
-     - 43
-     - 44
+     - 43 (-84.34)
+     - 43 (-84.39)
+     - 62 (-65.71)
+     - 62 (-65.45)
+     - 22 (-105.29)
+     - 22 (-105.32)
    * - -696.7
-     - 54
-     - 55
+     - 54 (-73.30)
+     - 54 (-73.33)
+     - 71 (-56.65)
+     - 71 (-56.53)
+     - 36 (-91.88)
+     - 35 (-92.18)
    * - -570.0
-     - 66
-     - 66
+     - 66 (-61.61)
+     - 66 (-61.62)
+     - 80 (-47.56)
+     - 80 (-47.28)
+     - 50 (-78.15)
+     - 50 (-77.99)
    * - -443.3
-     - 78
-     - 79
+     - 78 (-49.11)
+     - 78 (-49.20)
+     - 90 (-37.86)
+     - 90 (-37.53)
+     - 65 (-62.71)
+     - 65 (-62.69)
    * - -316.7
-     - 91
-     - 92
+     - 91 (-36.20)
+     - 92 (-36.01)
+     - 100 (-27.74)
+     - 100 (-27.48)
+     - 81 (-46.42)
+     - 81 (-46.63)
    * - -190.0
-     - 105
-     - 105
+     - 105 (-22.46)
+     - 105 (-22.44)
+     - 110 (-17.18)
+     - 111 (-16.84)
+     - 98 (-29.19)
+     - 98 (-29.19)
    * - -63.3
-     - 120
-     - 120
+     - 120 (-7.95)
+     - 120 (-7.75)
+     - 121 (-6.01)
+     - 122 (-6.00)
+     - 117 (-10.06)
+     - 118 (-9.88)
    * - +63.3
-     - 135
-     - 135
+     - 135 (+7.91)
+     - 135 (+7.80)
+     - 133 (+5.87)
+     - 133 (+5.96)
+     - 137 (+10.06)
+     - 137 (+9.85)
    * - +190.0
-     - 150
-     - 150
+     - 150 (+22.40)
+     - 150 (+22.33)
+     - 144 (+17.07)
+     - 144 (+16.77)
+     - 157 (+29.19)
+     - 157 (+29.10)
    * - +316.7
-     - 163
-     - 163
+     - 164 (+36.16)
+     - 163 (+35.94)
+     - 155 (+27.43)
+     - 155 (+27.37)
+     - 174 (+46.53)
+     - 174 (+46.68)
    * - +443.3
-     - 177
-     - 177
+     - 177 (+49.20)
+     - 177 (+49.25)
+     - 165 (+37.77)
+     - 165 (+37.43)
+     - 190 (+62.97)
+     - 190 (+62.83)
    * - +570.0
-     - 189
-     - 189
+     - 189 (+61.83)
+     - 189 (+61.72)
+     - 175 (+47.51)
+     - 175 (+47.28)
+     - 206 (+78.46)
+     - 206 (+78.18)
    * - +696.7
-     - 200
-     - 201
+     - 201 (+73.52)
+     - 201 (+73.49)
+     - 184 (+56.60)
+     - 184 (+56.61)
+     - 220 (+92.29)
+     - 220 (+92.39)
    * - +823.3
-     - 211
-     - 212
+     - 212 (+84.59)
+     - 212 (+84.60)
+     - 193 (+65.77)
+     - 193 (+65.55)
+     - 233 (+105.64)
+     - 233 (+105.56)
    * - +950.0
-     - 222
-     - 222
+     - 223 (+94.99)
+     - 223 (+95.08)
+     - 202 (+74.22)
+     - 202 (+74.12)
+     - 245 (+117.90)
+     - 245 (+117.77)
 
-The model reads one code higher than the transistors at six delays, four where STOP leads
-and two where START leads (+696.7 and +823.3 ps), and never lower. The
-transistor codes are the same as those of the fine bench in the same run. The first run of
-the bench, on commit b05518e before the controller's reset release changed, also read 1
-code, with the differences at seven negative delays.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - error_lsb (codes that differ)
+     - 1 (2 of 16)
+     - 1 (3 of 16)
+     - 1 (2 of 16)
+   * - held_error_codes
+     - 0.219
+     - 0.338
+     - 0.297
+   * - dac_lsb_mv, transistors / model
+     - 3.6703 / 3.6691
+     - 3.7390 / 3.7353
+     - 3.5966 / 3.5900
+
+No code differs by more than one, and every held difference agrees within 0.34 code. At tt
+and fast the differences change sign along the range and follow the jagged part of the
+front end's residual (below). At slow the model's held difference is smaller in size than
+the transistors' at 14 of 16 delays, by 0.18 code on average and at most 0.34, with no trend
+along the range. That looks like a larger step at zero delay in the whole converter than in
+the front-end deck rather than a gain error, and the cause is not separated. Note that at slow the
+transistors' top code is 202, within 0.22 code of the threshold to 201 (E6 in the design
+review).
+
+Before the changes here, in the clean-clone sign-off run of commit 2ddd225 (tt, whole
+converter at a 100 ps maximum step), the model read one code higher than the transistors at
+six delays and never lower. That run printed no held differences.
+
+Time step of the front-end deck
+-------------------------------
+
+The front-end deck runs at a 20 ps maximum step. A one-off copy of it at 5 ps (``signoff sim
+signoff/tdc.toml frontend --corner tt|slow --samples 0`` on a copy of commit 2f99aca with
+``tran 5p ... 0 5p``, schematic with the extracted array) moved the fine held differences by
+up to 0.24 code at tt and 0.15 code at slow, and the fitted M from 278.2 to 275.8 at tt and
+from 270.6 to 265.9 at slow, because tau and t_rst trade against each other in the fit. At
+5 ps the residual is smoother: away from zero delay the largest jump between neighbouring
+delays falls from 0.28 to 0.15 code at tt and from 0.28 to 0.09 code at slow, and the largest
+residual from 0.23 to 0.19 code at tt and from 0.35 to 0.19 code at slow. With the 5 ps
+samples the model would agree better with the transistors at -316.7 and +316.7 ps at tt and
+worse at the ends of the range. Whether 5 ps is converged was not checked. In the whole converter, 20 ps and a tighter
+reltol agreed within 0.02 code (E1 in the design review), so the front-end deck is now the
+larger error at the 0.1-code level. The deck was left at 20 ps here, because it runs nine
+times in CI (the frontend, model and agree benches and the model's fault) and ran several
+times slower at 5 ps (10.5 minutes against 3.5 to 4.5 CPU-minutes).

@@ -92,3 +92,48 @@ def test_trace_without_the_comparator_clock_fails(tmp_path):
         np.savetxt(handle, np.column_stack([time] + [trace[name] for name in names]), fmt="%.6e")
     with pytest.raises(conversions.TraceError):
         agree_bench.transistor_conversions(str(tmp_path))
+
+
+def run_main(monkeypatch, capsys, codes, held):
+    from tdc import blocks
+    parameters = {"corner": "tt", "temperature": 300.0, "offset": 0.0, "noise_estimate": 0.0, "coupling": 0.0,
+                  "unit_farad": 9e-15, "ranges": {"fine": {
+                      "vref": 1.2, "tau_p": 2.3e-9, "tau_n": 2.3e-9, "t_rst": 0.0, "skew": 0.0, "ratio": 272.0,
+                      "residual_delays": [-1e-9, 1e-9], "residual_v": [0.0, 0.0]}}}
+    monkeypatch.setattr(blocks, "sign_off_files", lambda: ("run", "header", "netlist"))
+    monkeypatch.setattr(blocks, "measure", lambda *arguments: parameters)
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: "")
+    monkeypatch.setattr(agree_bench, "transistor_conversions", lambda folder: (codes, held, 4.4e-3))
+    agree_bench.main()
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return figures
+
+
+def ideal_held():
+    delays = [case.delay for case in BENCH.cases]
+    levels = [272.0 * (1 - math.exp(-abs(delay) / 2.3e-9)) for delay in delays]
+    return [math.copysign(level, delay) for level, delay in zip(levels, delays)]
+
+
+def test_main_prints_both_figures(monkeypatch, capsys):
+    held = ideal_held()
+    codes = [128 + math.floor(value) for value in held]
+    figures = run_main(monkeypatch, capsys, codes, held)
+    assert figures["error_lsb"] == 0 and figures["held_error_codes"] == pytest.approx(0.0, abs=2e-3)
+    shifted = list(held)
+    shifted[3] += 0.4
+    figures = run_main(monkeypatch, capsys, codes, shifted)
+    assert figures["held_error_codes"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_main_counts_a_missing_conversion_as_the_whole_range(monkeypatch, capsys):
+    held = ideal_held()
+    codes = [128 + math.floor(value) for value in held]
+    codes[6], held[6] = None, None
+    figures = run_main(monkeypatch, capsys, codes, held)
+    assert figures["error_lsb"] == agree_bench.MISSING_DIFFERENCE
+    assert figures["held_error_codes"] == agree_bench.MISSING_DIFFERENCE

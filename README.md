@@ -79,6 +79,15 @@ the array. Nothing is signed off while the converter is open.
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
 | model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.514 | 1.763 | 1.551 | missed, model |
 
+Since that run the model takes the front end's measured residual over its exponentials and
+the DAC step of the plate difference, and the agreement bench compares the held plate
+differences as well (own row held_agreement, agree.held_error_codes, at most 0.5 codes at
+tt). On commit 76f9aea, outside a clean-clone run, `make agree` read 0.219 codes at tt,
+0.338 at slow and 0.297 at fast with error_lsb 1 at each, and the model bench read sndr_db
+45.74, 44.26 and 46.82 dB against 46.29, 44.51 and 47.61 dB for an ideal quantizer at the
+same gain, and dense_error_lsb 1.866, 2.102 and 1.203 (model against schematic, details
+in `doc/model.rst`).
+
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
 with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
 planted layout fault was caught by LVS. The three planted faults of the converter were
@@ -121,6 +130,7 @@ The project needs these on the machine:
 | `make flow` | the stock OpenROAD flow of `rtl/tdc_ctrl.sv` in `build/flow`, then the routed DRC and antenna violations and the worst setup and hold slack over the slow and fast corners with a 5% derate |
 | `make model RANGE=fine CORNER=tt` | runs the model bench's block decks at CORNER once (kept in `build/model/CORNER/`), then prints the model's SNDR for a sinusoidal delay of 0.9 of full scale in RANGE |
 | `make dnl` | the model's DNL and INL of the fine range over a long ramp at CORNER, written to `doc/model_dnl.csv` and `doc/model_dnl.png` |
+| `make agree CORNER=slow` | the agreement bench at CORNER outside CI (sign-off runs it at tt alone): prints the code and held difference of the model and the transistors at the 16 fine delays, error_lsb and held_error_codes, and leaves its run in `build/agree/CORNER/` |
 
 CI (`.ci/run`) installs the Python packages, builds from source (the controller netlist, its
 cells with junction areas and the array's GDS), runs `make test` and then `signoff run` on
@@ -159,8 +169,8 @@ comparator and startup times come from runs of the revision before it.
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |
-| `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db, dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
-| `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays | error_lsb | 25 min |
+| `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db beside sndr_ideal_db (an ideal quantizer at the same gain), dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
+| `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays: codes, and the plate difference held before the first decision in codes | error_lsb, held_error_codes | 25 min |
 | `logic` | `tdc_ctrl` in Icarus against a reference model of one conversion, with the analog blocks as behavioural delays: 4,000 random conversions a pass with lone edges, second edges near the time-out, RST_N pulses and RANGE changes at random times, and a reset test that fails on any unknown or floating output; once on the RTL and once on the synthesised cells | failures | 15 s |
 | `flow` | the stock OpenROAD flow of `tdc_ctrl` on sky130hd, then OpenSTA on the routed block at its slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns | 3 to 4 min on 2 threads |
 

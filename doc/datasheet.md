@@ -67,6 +67,13 @@ are over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) an
 | Comparator input noise, .noise estimate | integration phase | 102.9 (slow) | 129.7 | 160.4 (fast) | uV rms | comparator deck of the model bench, schematic |
 | Delay-cell delay after a VDD ramp | worse of two ramps | 2.61 (tt) | 2.61 | 3.238 (slow) | ns | startup bench, schematic |
 
+Since that run the model takes the front end's residual and the DAC step of the plate
+difference. On commit 76f9aea the model bench (`signoff sim signoff/tdc.toml model --corner
+C --samples 0`, model on schematic block runs) reads an SNDR of 44.26 dB at slow, 45.74 at
+tt and 46.82 at fast, where an ideal quantizer at each corner's gain reads 44.51, 46.29 and
+47.61 dB. The converter's own errors therefore cost 0.25 to 0.79 dB, and the rest follows
+the untrimmed gain.
+
 The comparator noise is a .noise estimate of the integration phase, because ngspice devices
 are silent in transient, and the model's SNDR uses it as one. The dense-sweep error counts
 the quantization of every point, and a fine code at the ends of the range is 1.4 to 1.6 LSB
