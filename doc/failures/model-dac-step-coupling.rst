@@ -6,7 +6,8 @@ With the front end's residual in the model, its held differences at tt still cam
 -94.71 codes at -950 ps, +94.61 against +94.99 at +950 ps), while the held differences in
 volts agreed within 0.15%. The model's DAC step was 3.687 mV and the whole converter's 3.670
 mV (model bench at tt on commit 2f99aca, against the fine bench of a sign-off run of commit
-771c144 at tt, schematic with the extracted array). A step 0.47% high reads a held
+771c144 at tt, schematic with the extracted array; the agreement bench at tt on commit
+76f9aea read the same transistor figures again). A step 0.47% high reads a held
 difference of 95 codes about 0.45 code short, and the model read one code high at four
 negative delays and one code low at two positive ones.
 
