@@ -110,6 +110,13 @@ from the frontend bench (`signoff sim signoff/tdc.toml frontend --corner tt|slow
 | Error after map and endpoint fit, before quantization | fine, 16 delays | 0.479 (tt) | 0.479 | 0.599 (slow) | LSB | frontend bench, schematic |
 | Share of grid phases within 1.5 LSB | fine, 16 delays, 64 phases | 0.77 (slow) | 1.00 | 1.00 | | frontend bench, schematic |
 
+Since that run the model takes the front end's residual and the DAC step of the plate
+difference. On commit 76f9aea the model bench (`signoff sim signoff/tdc.toml model --corner
+C --samples 0`, model on schematic block runs) reads an SNDR of 44.26 dB at slow, 45.74 at
+tt and 46.82 at fast, where an ideal quantizer at each corner's gain reads 44.51, 46.29 and
+47.61 dB. The converter's own errors therefore cost 0.25 to 0.79 dB, and the rest follows
+the untrimmed gain.
+
 The comparator noise is a .noise estimate of the integration phase, because ngspice devices
 are silent in transient, and the model's SNDR uses it as one. The dense-sweep error counts
 the quantization of every point, and a fine code at the ends of the range is 1.4 to 1.6 LSB
