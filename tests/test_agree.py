@@ -19,11 +19,13 @@ def sar_columns(held, drop=(), forced=(), incomplete=()):
     names += [f"dout{bit}" for bit in range(8)]
     trace = {name: np.zeros_like(time) for name in names}
     trace["vddd"] = np.full_like(time, 1.8)
+    trace["xtdc.arm"] = np.full_like(time, 1.8)
     for index, value in enumerate(held):
         if index in drop:
             continue
         base = BENCH.period_start(index)
         inside = (time >= base) & (time < base + stimulus.PERIOD)
+        trace["xtdc.arm"][(time >= base + 5e-9) & (time < base + 70e-9)] = 0.0
         word = 255
         if index not in forced:
             difference, word = value, 0
