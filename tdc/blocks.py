@@ -163,20 +163,11 @@ def difference_fit(samples, ratio, tau, t_rst, skew):
 
 
 def differential_step(samples):
-    """The DAC step of the plate difference in V, from the rise of both plates when the lower
-    side's 127 units went to VREF.
-
-    The plates couple through about 14 fF, so the other plate follows the lower one by about
-    0.5% of its rise. The SAR decides on the difference, so that share is taken off."""
-    steps = []
-    for sample in samples:
-        rise_p = sample["step_p"] - sample["hold_p"]
-        rise_n = sample["step_n"] - sample["hold_n"]
-        steps.append((rise_n - rise_p if sample["delay"] > 0 else rise_p - rise_n) / frontend.UNITS)
-    step = float(np.mean(steps))
-    if not step > 0:
-        raise BlockError("frontend: the bottom plates moved the plate difference the wrong way")
-    return step
+    """The DAC step of the plate difference in V (the frontend bench's own figure)."""
+    try:
+        return frontend.lsb_volts(samples)
+    except frontend.FrontendError as error:
+        raise BlockError(f"frontend: {error}") from None
 
 
 def frontend_parameters(run_dir):

@@ -144,16 +144,19 @@ def step_at_zero(delays, differences, amplitude, tau, skew):
 
 
 def lsb_volts(samples):
-    """Mean DAC step in volts: the rise of the lower plate when its bottom plates went to VREF."""
+    """Mean DAC step of the plate difference in volts, from the rise of both plates when the
+    lower side's 127 units went to VREF.
+
+    The plates couple through about 14 fF, so the other plate follows the lower one by about
+    0.5% of its rise. The SAR decides on the difference, so that share is taken off."""
     steps = []
     for sample in samples:
-        if sample["delay"] > 0:
-            steps.append((sample["step_n"] - sample["hold_n"]) / UNITS)
-        else:
-            steps.append((sample["step_p"] - sample["hold_p"]) / UNITS)
+        rise_p = sample["step_p"] - sample["hold_p"]
+        rise_n = sample["step_n"] - sample["hold_n"]
+        steps.append((rise_n - rise_p if sample["delay"] > 0 else rise_p - rise_n) / UNITS)
     lsb = statistics.fmean(steps)
     if not lsb > 0:
-        raise FrontendError("the bottom plates raised the lower plate by nothing")
+        raise FrontendError("the bottom plates moved the plate difference the wrong way")
     return lsb
 
 
