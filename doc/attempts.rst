@@ -46,21 +46,16 @@ then give a median worst error of 1.46 LSB.
    about half an LSB. The change is kept, because it is the one that narrows the spread of
    M and the row is missed either way.
 
-The row is out of reach in this architecture, and it stays on the pending list with its best
-figure at slow, 2.167 LSB (1.815 at tt, 1.012 at fast, attempt 4). The slow corner uses
-+-73.5 codes at +-0.95 ns, where quantization and the endpoint fit alone give a median worst
-error near 1.3 LSB. On top of that, M drifts over the corners, because the 180 um switches
-need a gate pulse of about 0.3 to 0.5 ns to turn fully on, so t_rst/tau is largest at slow.
-With the 30 pF filter the fixed map constant (264) left 0.69 to 0.71 LSB of error before
-quantization at slow and fast, and with 120 pF the constant 272 still leaves 0.55. A gain
-trim or a ninth decision would be needed, and the specification has neither. The map
-constant cannot rescue the row either: with the codes of the clean-clone run of commit
-2f2107e, 240 gives 1.91 LSB at slow but 2.76 at fast, and every value from 260 to 276 leaves
-slow above 2.3 LSB.
+This note reported the row out of reach after these four attempts. That analysis rested on
+whole-converter runs at a 100 ps maximum step, which misplaced the held plate difference by
+up to 0.9 code at slow (E1 in the design review), and on a quantization floor drawn from
+random gains, which overstated it. With the sampling windows resolved, the row turned out to
+sit on its quantization floor rather than beyond it, so the claim is withdrawn. The section
+on margin below gives the analysis at the accurate figures and the attempts that followed.
 
 The controller change of commit 2ddd225 (the release of RST_N runs the end phase, and DN
 enters the time-out) was no attempt on this row, but it moved single codes. Its clean-clone
-sign-off run reads 0.916 LSB at tt, which meets the row there, 2.701 at slow and 1.204 at
+sign-off run, still at the 100 ps step, reads 0.916 LSB at tt, which meets the row there, 2.701 at slow and 1.204 at
 fast. At slow the last two codes are 192 and 202, a step of 10 where 8 or 9 are due, and
 the endpoint fit through 202 puts the delay before it at -2.70 LSB. A code at the ends of
 the slow range is about 1.65 LSB wide, so one code more or less at an endpoint moves the

@@ -205,6 +205,76 @@ of single blocks and cut-down decks. Five serious faults were found.
        controller's cells with junction areas by rule at build time.
      - ``speed``, ``fine`` at slow and the residue rows, all on the annotated cells
 
+Findings on the signed-off converter
+------------------------------------
+
+The converter of commit 7468ba4, with the drawn array, the model, the logic bench and the
+flow, was read in the same way, with its clean-clone sign-off run, traces at every corner,
+per-block supply meters and cut-down decks at three time steps. Six findings came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Slow corner, fine range. At a 100 ps maximum step the held plate difference landed up
+       to 0.9 code from its converged value (+823 ps held +64.80 codes against +65.43 at
+       20 ps), and that one code alone made 2.701 LSB.
+     - serious
+     - Every whole-converter deck places a breakpoint every 35 ps from 0.1 ns before each
+       rising input edge to 5 ns after it, so the step stays under 20 ps from the first edge
+       to the first decision. Each deck prints the held difference of every conversion in
+       codes of its own DAC step.
+     - the ``conversion_error`` rows (fine, coarse, ripple, speed, edges, five seeds):
+       conversions whose code is more than one code from the held difference; the fine bench
+       rerun at a 10 ps maximum step at tt and slow (the simulation cost note)
+   * - E2
+     - Power-up at slow. The comparator pair's well sits behind 95 kohm and 5.7 pF, and after
+       a VDD ramp the tail junction is forward biased by 0.68 V for microseconds.
+     - serious
+     - Not built yet: a low-impedance well tie at power-up and a power-up bench.
+     - ``powerup_bench`` on ``signoff/pending``
+   * - E3
+     - The PFD's 120 pF MIM supply filter takes 57,600 um2, more than the drawn array, for
+       about 0.1 code.
+     - serious
+     - Not built yet: the switch drivers off VDDF and a filter of 10 to 15 pF.
+     - ``pfd_filter_area`` on ``signoff/pending``
+   * - E4
+     - The model rows tested little. Agreement ran at tt only, where the model read one code
+       high at 6 of 16 delays, the model SNDR at slow equalled an ideal quantizer's at that
+       gain, and the model dropped the residual of the single exponential.
+     - serious
+     - The model takes the front end's measured residual and the DAC step of the plate
+       difference; the agree bench compares the held differences before the first decision;
+       the model bench prints the ideal quantizer's SNDR beside its own.
+     - ``held_agreement`` (at most half a code at tt); ``make agree CORNER=slow|fast``
+       recorded in the model note; ``sndr_ideal_db``
+   * - E5
+     - VREF drooped 41 to 61 mV while the plates charged at slow, through the bench's 10 ohm
+       and 1 nH, and M moved with it, so the gain depended on a source impedance that the
+       datasheet did not give.
+     - moderate
+     - The charging switches take their charge from a local reservoir (94 pF of thin-oxide
+       MOS capacitance behind 22 ohm), and the datasheet states a source of up to 20 ohm and
+       2 nH.
+     - the frontend bench at an ideal source, at 10 ohm and 1 nH and at 20 ohm and 2 nH (the
+       failure note on the reference impedance and the datasheet's reference section)
+   * - E6
+     - Slow corner, the whole fine deck at 20 ps: 2.123 LSB, turning on whether the top
+       code reads 201 or 202. The row sat on its quantization floor with no margin.
+     - serious
+     - Margin instead of one code: the reference reservoir and a gain that uses the fast
+       corner's spare codes, each judged by the front end's error before quantization and
+       by the pass fraction over the code grid's phase.
+     - ``linearity_fine`` at slow at the accurate step; the pass fractions in the attempts
+       note
+
 Status of the covers
 --------------------
 
