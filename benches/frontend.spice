@@ -117,7 +117,7 @@ CWBN0 bn0 0 2f
 .control
 set num_threads=1
 shell rm -f frontend_samples.txt
-save v(topp) v(topn) v(vrefd) v(vddf) v(xrcsw.rst) v(xrcsw.vrefc)
+save v(topp) v(topn) v(vrefd) v(vddf) v(xrcsw.rst)
 save v(xrcsw.rpf) v(xrcsw.rnf) v(xrcsw.rpc) v(xrcsw.rnc)
 save v(xrcsw.pfg) v(xrcsw.nfg) v(xrcsw.pcg) v(xrcsw.ncg)
 
@@ -141,19 +141,19 @@ foreach range 0 1
     meas tran residp find v(topp) at=$&tresidue
     meas tran residn find v(topn) at=$&tresidue
 
-    * the selected range's switch gates and drops, from the switches' own reference
+    * the selected range's switch gates and drops
     let gatep = (1 - $range) * v(xrcsw.pfg) + $range * v(xrcsw.pcg)
     let gaten = (1 - $range) * v(xrcsw.nfg) + $range * v(xrcsw.ncg)
-    let dropp = v(xrcsw.vrefc) - ((1 - $range) * v(xrcsw.rpf) + $range * v(xrcsw.rpc))
-    let dropn = v(xrcsw.vrefc) - ((1 - $range) * v(xrcsw.rnf) + $range * v(xrcsw.rnc))
+    let dropp = v(vrefd) - ((1 - $range) * v(xrcsw.rpf) + $range * v(xrcsw.rpc))
+    let dropn = v(vrefd) - ((1 - $range) * v(xrcsw.rnf) + $range * v(xrcsw.rnc))
 
     * switch share from 0.3 ns after the gate is fully down, plate below 0.7 V
     meas tran gatepdown when gatep=0.05 fall=1
     meas tran gatendown when gaten=0.05 fall=1
     let onp = (gatep lt 0.05) * (v(topp) lt 0.7) * (time gt gatepdown + 0.3e-9)
     let onn = (gaten lt 0.05) * (v(topn) lt 0.7) * (time gt gatendown + 0.3e-9)
-    let sharep = onp * dropp / (v(xrcsw.vrefc) - v(topp))
-    let sharen = onn * dropn / (v(xrcsw.vrefc) - v(topn))
+    let sharep = onp * dropp / (v(vrefd) - v(topp))
+    let sharen = onn * dropn / (v(vrefd) - v(topn))
     let share = 100 * max(vecmax(sharep), vecmax(sharen))
 
     * on-time of the lagging switch

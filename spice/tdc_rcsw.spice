@@ -52,50 +52,30 @@ XNC5N NCN NCA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XNC6P NCG NCN VDDF VDDF sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNC6N NCG NCN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* local reference for the charging switches
-* The plates draw up to 1.5 pC in the first nanosecond of a sample. Through the pin, the
-* reference's own R and L shaped the charging curve and moved M by 5% between an ideal
-* source and 10 ohm with 1 nH. About 94 pF of thin-oxide MOS capacitance behind 22 ohm
-* supplies that charge, so the curve no longer depends on what drives VREF.
-XRV1 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2  $ 173 ohm strip, eight give 22 ohm
-XRV2 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XRV3 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XRV4 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XRV5 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XRV6 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XRV7 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XRV8 VREF VREFC VSS sky130_fd_pr__res_high_po_5p73 l=2
-XCV1 VSS VREFC VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=2 nf=200 ad=145 as=145 pd=1058 ps=1058  $ 2000 um2 of gate, 15.7 pF at 1.2 V and tt
-XCV2 VSS VREFC VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=2 nf=200 ad=145 as=145 pd=1058 ps=1058
-XCV3 VSS VREFC VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=2 nf=200 ad=145 as=145 pd=1058 ps=1058
-XCV4 VSS VREFC VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=2 nf=200 ad=145 as=145 pd=1058 ps=1058
-XCV5 VSS VREFC VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=2 nf=200 ad=145 as=145 pd=1058 ps=1058
-XCV6 VSS VREFC VSS VSS sky130_fd_pr__nfet_01v8 W=1000 L=2 nf=200 ad=145 as=145 pd=1058 ps=1058
-
 * switches at the VREF end
-* PMOS sources and wells on VREFC, so the gate drive is VREF whatever VDD does. Low-Vt
+* PMOS sources and wells on VREF, so the gate drive is VREF whatever VDD does. Low-Vt
 * PMOS because the standard one leaves the linear region at ss and -40 C with 1.2 V of drive.
-XSPF RPF PFG VREFC VREFC sky130_fd_pr__pfet_01v8_lvt W=180 L=0.35 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ about 38 ohm, 6 to 7% of the fine path over the corners
-XSPFN RPF PFN VREFC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nearly off at a 1.2 V source, kept small
-XSPC RPC PCG VREFC VREFC sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ a quarter of fine for the same share of a four times longer path
-XSPCN RPC PCN VREFC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNF RNF NFG VREFC VREFC sky130_fd_pr__pfet_01v8_lvt W=180 L=0.35 ad=52.2 as=52.2 pd=360.58 ps=360.58
-XSNFN RNF NFN VREFC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNC RNC NCG VREFC VREFC sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSNCN RNC NCN VREFC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPF RPF PFG VREF VREF sky130_fd_pr__pfet_01v8_lvt W=180 L=0.35 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ about 38 ohm, 6 to 7% of the fine path over the corners
+XSPFN RPF PFN VREF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ nearly off at a 1.2 V source, kept small
+XSPC RPC PCG VREF VREF sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ a quarter of fine for the same share of a four times longer path
+XSPCN RPC PCN VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNF RNF NFG VREF VREF sky130_fd_pr__pfet_01v8_lvt W=180 L=0.35 ad=52.2 as=52.2 pd=360.58 ps=360.58
+XSNFN RNF NFN VREF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNC RNC NCG VREF VREF sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSNCN RNC NCN VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * charging resistors, each at least 300 um2
-* Fine is three 5.73 x 33.6 um strips in parallel (655 ohm, 578 um2), coarse one 5.73 x 56.8 um
+* Fine is three 5.73 x 35.7 um strips in parallel (695 ohm, 614 um2), coarse one 5.73 x 56.8 um
 * strip (3.28 kohm, 325 um2), both at tt. Each strip is its own instance for its own mismatch draw.
-* The lengths centre the gain: +-FS at the fast corner reads about 125 codes from mid-scale
-* in fine and 123 in coarse. The fine range needs the lower tau because its t_rst/tau is four times larger.
-XRPF1 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=33.6
-XRPF2 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=33.6
-XRPF3 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+* The lengths centre the gain: +-FS at the fast corner reads about 123 codes from mid-scale
+* in both ranges. The fine range needs the lower tau because its t_rst/tau is four times larger.
+XRPF1 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=35.7
+XRPF2 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=35.7
+XRPF3 RPF TOPP VSS sky130_fd_pr__res_high_po_5p73 l=35.7
 XRPC RPC TOPP VSS sky130_fd_pr__res_high_po_5p73 l=56.8
-XRNF1 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=33.6
-XRNF2 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=33.6
-XRNF3 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=33.6
+XRNF1 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=35.7
+XRNF2 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=35.7
+XRNF3 RNF TOPN VSS sky130_fd_pr__res_high_po_5p73 l=35.7
 XRNC RNC TOPN VSS sky130_fd_pr__res_high_po_5p73 l=56.8
 
 * reset driver

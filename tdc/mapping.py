@@ -10,11 +10,11 @@ import numpy as np
 
 # Map constants, one per range, between the typical and slow values of
 # M = (C_T/C_u) exp(-t_rst/tau). See doc/map_constant.rst for the block runs behind them.
-MAP_CONSTANT = {"fine": 254.0, "coarse": 306.0}
+MAP_CONSTANT = {"fine": 272.0, "coarse": 313.0}
 
 # Time constant of each range at tt, for the ideal codes that the benches print beside
 # the measured ones. It only scales, so the linearity figures do not use it.
-TAU_TYPICAL = {"fine": 1.97e-9, "coarse": 10.5e-9}
+TAU_TYPICAL = {"fine": 2.27e-9, "coarse": 10.8e-9}
 
 
 def map_centred(centred, constant):
