@@ -214,18 +214,61 @@ in every run.
 Result
 ~~~~~~
 
-Attempts 1 and 2 are kept, with the map constants 254 (fine) and 306 (coarse), which the map
-constant note derives. The whole-converter benches have not been run on them. The row still
-turns on single codes at slow. On the frontend bench's own held differences the 16 delays
-read codes 50 to 205 and 0.71 LSB at phase 0, but phases from about 0.09 to 0.31 code higher
-read up to 1.98 LSB, and 23% of all phases fail. In the design before, the review's
-accurate run held its top difference about 0.15 code above the frontend bench's. A shift of
-that size lands inside the window, so the whole converter may read either side of the
-limit. What is left before quantization is the
-drift of M over the corners (slow balances near 244, tt and fast near 257, from t_rst/tau
-and from C_T/C_u, whose wiring and comparator share do not follow the MIM corner), and the
-step at zero of about 0.23 code a side at slow, of which the PFD supply droop is a part (an
-ideal VDDF moves it by about 0.11 code in the design review).
+Attempts 1 and 2 were run in the whole converter on commit 358109e, with the map constants
+254 (fine) and 306 (coarse). The fine row then read 0.768, 1.089 and 1.091 LSB at tt, slow
+and fast, and the coarse row 0.855, 1.163 and 1.044 LSB (``signoff sim signoff/tdc.toml fine
+coarse --corner C --samples 0``), so the slow row was met. But two rows that the design before
+met were missed in the project's CI run on that commit, and both were rerun here:
+
+- linearity_mismatch: ``signoff sim signoff/tdc.toml fine --corner tt --samples 5`` read
+  0.768 LSB without mismatch and 1.654, 1.754, 0.845, 0.768 and 1.058 LSB in seeds 1 to 5, two
+  of five over 1.5 LSB. Seed 2 reads the nominal codes except at -443 ps
+  (75 for 76), -190 ps (103 for 104) and the top (227 for 226), and the top code alone moves
+  the figure from 0.768 to 1.754 LSB. Its held difference there is +99.03 codes against
+  +99.02 in the nominal run. No map constant from 246 to 262 brings seeds 1 and 2 under
+  1.58 LSB. On each run's own held differences the pass fraction over the grid's phase is
+  0.98 without mismatch and 0.66, 0.95, 0.97, 1.00 and 0.94 in seeds 1 to 5.
+- model_sndr at slow: 43.879 dB, against 44.301 dB for an ideal quantizer at the same gain
+  (``signoff sim signoff/tdc.toml model --corner slow,tt``; tt 45.858 dB). Scaling tau by
+  0.97 to 1.03 in the model moves the figure between 43.88 and 44.48 dB, a mean of 44.20 dB,
+  with 16% of those gains under 44 dB; the design's own gain sits at the lowest of them. The
+  best constant for this row, 248, reads 44.001 dB at the design's gain. Attempt 1 alone
+  (strips back at 35.7 um, constant 255, the same bench on a copy of that commit) reads
+  43.892 dB against 44.256 dB for the ideal quantizer: the reservoir raises the fitted t_rst
+  at slow from 509 to 671 ps and takes M there from 270.6 to 249.8.
+
+The design before, with the switches on the VREF pin, the strips at 35.7 um and the constants
+272 and 313, reads on the same code (commit ac5b443): 44.257 dB at slow and 45.742 dB at tt
+in the model bench (ideal quantizer 44.505 and 46.287 dB), and 0.797 LSB at tt with 0.897 to
+0.960 LSB in the five seeds of the fine bench. That is margin, not luck: on those runs' own
+held differences the pass fraction over the grid's phase is 1.00 without mismatch and in all
+five seeds, against 0.66 to 1.00 above. (Pass fractions computed with ``tdc.grid_phase`` from
+the held differences that each run's post log prints.) Attempts 1 and 2 are therefore not kept.
+
+On that design with the sampling windows the slow row is met after all: ``signoff sim
+signoff/tdc.toml fine --corner slow --samples 0`` on commit ac5b443 reads 1.083 LSB, codes
+53 62 71 80 90 100 110 121 133 144 155 165 175 184 193 202, where the review's 20 ps run read
+54 at the bottom (held -74.14 codes now). It is met without margin: on that run's own held
+differences the pass fraction over the grid's phase is 0.39 at the constant 272, against 1.00
+at tt and 0.98 at fast (``signoff sim`` of the fine bench at fast on the same commit,
+1.012 LSB). A change that moves the slow codes by a fraction of a code can therefore miss it
+again, and the clean-clone run named in the README gives the figure signed off. With attempts 1 and 2 reverted the reference's source impedance again shapes
+the curve, and the datasheet states the source for which the figures hold (the failure note
+on the reference impedance).
+
+The analysis stands: at slow the row sits on its quantization floor, and what fails it at
+some phases is the front end's error of about 0.55 LSB before quantization. Attempts 1 and 2
+raised the slow pass fraction from 0.70 to 0.77 and left that error at 0.57 to 0.60 LSB, and
+the rows beside it (the five seeds at tt, the model's SNDR at slow) sit on their own floors,
+so a gain that moves every code also moves them. What is left before quantization is the
+drift of M over the corners, from t_rst/tau and from C_T/C_u (the wiring and the comparator's
+share do not follow the MIM corner), and a departure from a single exponential that is
+smooth through zero delay: a sweep of the front-end deck at tt and 5 ps from -190 to +190 ps
+shows the slope of the plate difference 1 to 2% above the exponential's over the first 60 to
+90 ps of either side and no step at zero itself, so the "step at zero" of the 16-delay fit is
+that extra slope seen at +-63 ps. Replacing the comparator by 100 fF of linear capacitance on
+each plate leaves the fit's residual unchanged (0.236 LSB both ways), so the comparator's
+input is not its cause. Its cause is not separated yet.
 
 ripple at slow
 --------------

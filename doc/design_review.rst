@@ -260,18 +260,24 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
        and 1 nH, and M moved with it, so the gain depended on a source impedance that the
        datasheet did not give.
      - moderate
-     - The charging switches take their charge from a local reservoir (94 pF of thin-oxide
-       MOS capacitance behind 22 ohm), and the datasheet states a source of up to 20 ohm and
-       2 nH.
-     - the frontend bench at an ideal source, at 10 ohm and 1 nH and at 20 ohm and 2 nH (the
-       failure note on the reference impedance and the datasheet's reference section)
+     - The datasheet states the VREF source for which the figures hold, 5 to 15 ohm with
+       0.5 to 1.5 nH, and the 10.9 pF that the DAC drivers put on the pin. A local reservoir
+       for the charging switches (94 pF of thin-oxide MOS capacitance behind 22 ohm) took the
+       source out of M but lost model_sndr at slow and, with the raised gain, two mismatch
+       seeds at tt, so it was not kept (the attempts note, margin section).
+     - the frontend bench at 5 ohm with 0.5 nH, 10 ohm with 1 nH and 15 ohm with 1.5 nH at
+       every corner (the datasheet's reference section and the failure note on the reference
+       impedance)
    * - E6
      - Slow corner, the whole fine deck at 20 ps: 2.123 LSB, turning on whether the top
        code reads 201 or 202. The row sat on its quantization floor with no margin.
      - serious
-     - Margin instead of one code: the reference reservoir and a gain that uses the fast
-       corner's spare codes, each judged by the front end's error before quantization and
-       by the pass fraction over the code grid's phase.
+     - Not mended. The attempts for margin (the reference reservoir and a gain that uses the
+       fast corner's spare codes), each judged by the front end's error before quantization
+       and by the pass fraction over the code grid's phase, met the slow row in the whole
+       converter but lost two rows that were met, so they were not kept. On the design
+       without them the sampling windows read 1.083 LSB at slow, met, with a pass fraction of
+       0.39 over the grid's phase: met on its floor, without margin.
      - ``linearity_fine`` at slow at the accurate step; the pass fractions in the attempts
        note
 

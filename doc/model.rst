@@ -502,3 +502,16 @@ reltol agreed within 0.02 code (E1 in the design review), so the front-end deck 
 larger error at the 0.1-code level. The deck was left at 20 ps here, because it runs nine
 times in CI (the frontend, model and agree benches and the model's fault) and ran several
 times slower at 5 ps (10.5 minutes against 3.5 to 4.5 CPU-minutes).
+
+The same question on commit 358109e (the charging switches on their local reservoir, fine
+strips of 33.6 um), at slow and in the fine range alone: the front-end deck as the model bench
+writes it (``signoff sim signoff/tdc.toml model --corner slow --samples 0``), then two copies
+of that deck run in plain ngspice with ``tran 5p ... 0 5p`` and ``tran 2.5p ... 0 2.5p``.
+The 5 ps and 2.5 ps runs agree within 0.014 mV on every held difference, so 5 ps is converged
+here, and the 20 ps deck misses the converged values by up to 0.49 mV (0.13 code), largest at
+-63 and +63 ps. The coarse range at 20 ps is within 0.06 mV of a 5 ps run. Taken into the
+model, the 5 ps samples lower the worst residual at slow from 0.251 to 0.125 code and raise
+sndr_db from 43.879 to 43.976 dB (sndr_ideal_db 44.301 and 44.373 dB). The deck still runs at
+20 ps: the fine range at 5 ps costs about three times the CPU (450 s against about 150 s for
+the fine half of the deck), and the deck runs nine times in CI. The open item stands on the
+pending list.

@@ -43,10 +43,15 @@ an ideal source moved M from 277.0 to 261.9, and at tt from 278.1 to 269.2. A be
 reference would therefore have broken the linearity rows, and the constant 272 held only near
 10 ohm and 1 nH.
 
-Fix: the sources and wells of the four charging switches sit on a node of their own, VREFC,
-which is fed from VREF through 22 ohm (eight 5.73 x 2 um res_high_po strips) and held up by
+Fix tried: the sources and wells of the four charging switches sat on a node of their own,
+VREFC, fed from VREF through 22 ohm (eight 5.73 x 2 um res_high_po strips) and held up by
 94 pF of thin-oxide MOS capacitance (six nfet_01v8 of W 1000 um, L 2 um, 200 fingers, gate on
-VREFC). That is 12,000 um2 of gate, against about 47,000 um2 for the same capacitance in MIM.
-The plates now charge from the reservoir, whose drop depends only on the charge drawn, and the
-pin only refills it between samples (22 ohm by 94 pF is about 2 ns). The figures at the source
-impedance limits are in the datasheet and in the attempts note.
+VREFC), 12,000 um2 of gate. M at slow then read 244.1, 244.1 and 244.7 with an ideal source,
+with 10 ohm and 1 nH and with 20 ohm and 2 nH, so the curve no longer depended on the source.
+It was not kept. With it, and with the raised gain that came with it, the model's SNDR at slow
+fell to 43.88 dB and two of the five mismatch seeds at tt missed the fine row (the attempts
+note, margin section), where the design on the pin meets both.
+
+What stands instead: the switches draw from the VREF pin, and the datasheet's reference
+section states the source for which the figures hold, with the frontend bench run at the
+limits of that window at every corner.

@@ -175,8 +175,11 @@ comparator and startup times come from runs of the revision before it.
 | `flow` | the stock OpenROAD flow of `tdc_ctrl` on sky130hd, then OpenSTA on the routed block at its slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns | 3 to 4 min on 2 threads |
 
 The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`) are written by
-`tools/gen_benches.py` from `tdc/stimulus.py`, run at a 100 ps maximum step, and
-`tdc/conversions.py` reads their traces. The capacitor array's netlist is written by
+`tools/gen_benches.py` from `tdc/stimulus.py` and run at a 100 ps maximum step, with a
+breakpoint every 35 ps in each sampling window (from 0.1 ns before every rising input edge to
+5 ns after it), which keeps the step under 20 ps from the first edge to the first decision.
+`tdc/conversions.py` reads their traces and prints, beside each code, the plate difference
+held before the first decision in codes of the deck's own DAC step. The capacitor array's netlist is written by
 `tools/gen_carray.py` and its layout by `tools/draw_carray.py`. The generated netlists are
 committed, and `make test` checks that they are current.
 

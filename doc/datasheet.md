@@ -33,33 +33,37 @@ with this filter has not been simulated; the benches start from the operating po
 ## Reference input
 
 VREF is 1.20 V at every corner. It feeds the DAC drivers, which carry 10.9 pF of MIM on it,
-and through 22 ohm a reservoir of 94 pF of thin-oxide MOS capacitance (six nfet_01v8 of
-1000 x 2 um, 12,000 um2 of gate) from which the charging switches take the plates' charge.
-The reservoir's drop during a sample depends only on the charge drawn, and the pin refills it
-between samples, so the gain no longer depends on what drives VREF. The source may have up to
-20 ohm and 2 nH. The frontend bench was run at the bench's own 10 ohm and 1 nH, from an ideal
-source and from 20 ohm and 2 nH (`signoff sim signoff/tdc.toml frontend --corner C --samples 0
---at ref_ohm=R --at ref_nh=L`, commit 64d09d1, schematic with the extracted array; the ideal
-source is 0.01 ohm and 1 pH). Fine range, map constant 254:
+and the four charging switches, which draw up to about 1.5 pC from it within the first
+nanosecond of a sample at slow. The source's impedance therefore shapes the charging curve
+and moves M. The figures of this datasheet hold for VREF from 10 ohm and 1 nH, the benches'
+source, the only one with which the whole converter was run. Drive VREF from 5 to 15 ohm
+with 0.5 to 1.5 nH and no added capacitance on the pin. At the limits of that window the
+frontend bench keeps the fine range's error before quantization within 0.43 to 0.61 LSB at
+every corner, against 0.55 to 0.59 LSB at 10 ohm and 1 nH (`signoff sim signoff/tdc.toml
+frontend --corner C --samples 0 --at ref_ohm=R --at ref_nh=L` on the sources of commit
+ac5b443, schematic with the extracted array). Fine range, map constant 272:
 
 | Corner | Source | M | Step at zero (codes a side) | Error before quantization (LSB) | Pass fraction |
 |---|---|---|---|---|---|
-| slow | ideal | 244.1 | 0.23 | 0.599 | 0.63 |
-| slow | 10 ohm, 1 nH | 244.1 | 0.23 | 0.599 | 0.77 |
-| slow | 20 ohm, 2 nH | 244.7 | 0.23 | 0.589 | 0.72 |
-| tt | ideal | 258.1 | 0.27 | 0.480 | 1.00 |
-| tt | 10 ohm, 1 nH | 258.0 | 0.27 | 0.479 | 1.00 |
-| tt | 20 ohm, 2 nH | 258.4 | 0.26 | 0.496 | 0.95 |
-| fast | ideal | 256.8 | 0.18 | 0.571 | 1.00 |
-| fast | 10 ohm, 1 nH | 256.6 | 0.18 | 0.553 | 1.00 |
-| fast | 20 ohm, 2 nH | 257.0 | 0.17 | 0.575 | 1.00 |
+| slow | 5 ohm, 0.5 nH | 265.7 | 0.17 | 0.463 | 0.42 |
+| slow | 10 ohm, 1 nH | 265.6 | 0.27 | 0.549 | 0.59 |
+| slow | 15 ohm, 1.5 nH | 258.7 | 0.34 | 0.613 | 0.64 |
+| tt | 5 ohm, 0.5 nH | 276.2 | 0.04 | 0.462 | 0.67 |
+| tt | 10 ohm, 1 nH | 279.5 | 0.17 | 0.587 | 0.86 |
+| tt | 15 ohm, 1.5 nH | 276.7 | 0.31 | 0.490 | 0.73 |
+| fast | 5 ohm, 0.5 nH | 273.4 | -0.23 | 0.428 | 1.00 |
+| fast | 10 ohm, 1 nH | 278.6 | -0.01 | 0.549 | 1.00 |
+| fast | 15 ohm, 1.5 nH | 277.2 | 0.22 | 0.594 | 1.00 |
 
-M moves by at most 0.3% over the source impedances, where the switches on the pin moved it
-by 5% at slow. The pass fraction is the share of 64 grid phases at which the 16 delays stay
-within 1.5 LSB, and it moves with the gain at a fine scale, so the 0.2% fewer codes of the
-ideal source at slow cost it 0.14 with the same error before quantization. At the fast corner
-with 20 ohm and 2 nH, ±1 ns reads 126.1 codes from mid-scale by the fit, which is codes 1 and
-254, the ends of the allowed span.
+The pass fraction is the share of 64 grid phases at which the 16 delays stay within 1.5 LSB.
+It turns on shifts of a tenth of a code, the size of the front-end deck's own step error at
+its 20 ps maximum step, so it is a coarse guide here: the whole converter's held differences
+at tt and 10 ohm pass at every phase. Outside the window the curve moves further: an ideal
+source (0.01 ohm, 1 pH) takes M at slow to 251.2 and its error before quantization to
+0.80 LSB, and 20 ohm with 2 nH to 250.0 and 0.70 LSB (the failure note on the reference
+impedance). The coarse range's error before quantization stays under 0.2 LSB. A local
+reservoir for the switches that took the source out of M was tried and not kept (the
+attempts note, margin section).
 
 ## Key parameters
 
