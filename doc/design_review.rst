@@ -232,7 +232,8 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
        codes of its own DAC step.
      - the ``conversion_error`` rows (fine, coarse, ripple, speed, edges, five seeds):
        conversions whose code is more than one code from the held difference; the fine bench
-       rerun at a 10 ps maximum step at tt and slow (the simulation cost note)
+       rerun at a 10 ps maximum step at tt and slow for its first four conversions (the
+       simulation cost note)
    * - E2
      - Power-up at slow. The comparator pair's well sits behind 95 kohm and 5.7 pF, and after
        a VDD ramp the tail junction is forward biased by 0.68 V for microseconds.
@@ -277,7 +278,9 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
        and by the pass fraction over the code grid's phase, met the slow row in the whole
        converter but lost two rows that were met, so they were not kept. On the design
        without them the sampling windows read 1.083 LSB at slow, met, with a pass fraction of
-       0.39 over the grid's phase: met on its floor, without margin.
+       0.39 over the grid's phase: met on its floor, without margin, and a 10 ps
+       rerun reads the bottom code one higher, which would miss it (``fine_slow_endpoint`` on
+       ``signoff/pending``).
      - ``linearity_fine`` at slow at the accurate step; the pass fractions in the attempts
        note
 

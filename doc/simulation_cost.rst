@@ -188,6 +188,54 @@ A 100 ps step also stretches the conversion itself: the delay cells' slow ramps 
 integrated coarsely, and the speed deck at slow reads 73.90 ns (100 ps) against 71.86 ns
 (10 ps). The conversion-time figure is therefore about 3% pessimistic.
 
+The fine bench at 10 ps
+-----------------------
+
+The fine deck was rerun with a 10 ps maximum step everywhere (``tran 10p ... 0 10p``, the
+window source held at 0 V, because its breakpoints add nothing at that step) at tt and at
+slow, on the sources of commit ac5b443 through ``signoff sim signoff/tdc.toml fine --corner
+tt,slow --samples 0`` with the deck edited. A whole 16-conversion run at 10 ps takes about
+150 CPU-minutes, so the transient stopped at 460 ns, after the first four conversions, which
+took about 42 CPU-minutes each. Their codes and held differences against the sign-off deck's
+(the same commit, ``signoff sim`` of the unedited deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay (ps)
+     - tt, 10 ps
+     - tt, windows
+     - slow, 10 ps
+     - slow, windows
+   * - -950.0
+     - 33 (-94.81)
+     - 33 (-94.68)
+     - 54 (-74.06)
+     - 53 (-74.14)
+   * - -823.3
+     - 43 (-84.37)
+     - 43 (-84.29)
+     - 62 (-65.56)
+     - 62 (-65.69)
+   * - -696.7
+     - 54 (-73.31)
+     - 54 (-73.26)
+     - 71 (-56.68)
+     - 71 (-56.61)
+   * - -570.0
+     - 66 (-61.59)
+     - 66 (-61.68)
+     - 80 (-47.41)
+     - 80 (-47.54)
+
+The held differences agree within 0.13 code, as the speed deck's did (0.22 mV). Seven of
+eight codes agree. The one that differs is the slow corner's bottom code: its held difference
+lies within 0.08 code of the threshold between 53 and 54 in both runs, and the 0.08 code
+between them decides it. That code is an endpoint of the fit. With 54 there and the other
+fifteen codes of the sign-off deck, the slow row reads 2.123 LSB instead of 1.083, so the slow
+fine row is met in the sign-off deck on a difference smaller than the deck's own step error
+(the pending list). The remaining twelve conversions were not run at 10 ps.
+
 What a run costs now
 --------------------
 
