@@ -309,14 +309,20 @@ ripple at slow
 CI time
 -------
 
-CI may take 150 CPU-minutes, so that it finishes within 120 minutes on a two-core machine.
-It takes more than twice that: the clean-clone run of commit b6b4201 took 345 CPU-minutes
-(46 min 24 s on 8 cores), and the run of commit 2ddd225, with the model, agreement, logic and
-flow benches added, took 389 CPU-minutes (56 min 46 s). A 16-conversion whole-converter run
-costs about 20 minutes of CPU, and CI runs 20 whole-converter decks (the fine bench at three
-corners and five seeds, coarse and edges at three corners, ripple at two, speed at three and
-the agreement bench at tt). The model bench adds about 3 CPU-minutes at each of its three
-corners and again at two under its planted fault, and the flow about 4.
+CI may take 220 CPU-minutes, so that it finishes within 120 minutes on a two-core machine.
+It takes about twice that. The clean-clone run of commit b6b4201 took 345 CPU-minutes
+(46 min 24 s on 8 cores), that of commit 2ddd225, with the model, agreement, logic and flow
+benches added, 389 CPU-minutes (56 min 46 s), and that of commit 7468ba4 252 CPU-minutes
+(43 minutes). The clean-clone run of commit fc69fd5, with the sampling windows and without
+device bypass, took 512 CPU-minutes (1 h 15 min 47 s on 8 cores, ``/usr/bin/time`` of ``.ci/run``
+with an empty HOME, user plus system, nothing else on the machine). A 16-conversion
+whole-converter run costs 25 to 31 minutes of CPU with the windows (the agreement bench's
+deck took 1,511 CPU-seconds at slow in ``make agree`` on commit ac5b443, and the fine bench's
+mismatch runs at tt on commit 358109e about 31 CPU-minutes each, six at once), and CI runs 20
+whole-converter decks (the fine bench at three corners and five seeds, coarse and edges at
+three corners, ripple at two, speed at three and the agreement bench at tt). The model bench
+adds about 6 CPU-minutes at each of its three corners and again at two under its planted
+fault, the frontend bench about 5 at each corner, and the flow about 4.
 
 1. Simulator options on a three-conversion deck of the first cut: bypass, looser truncation
    and reltol, rshunt, gear integration, itl4 and abstol. Every option that cut the
@@ -326,8 +332,21 @@ corners and again at two under its planted fault, and the flow about 4.
    but moved five of 48 fine-bench codes by one. Neither is used.
 3. A smaller controller: the eight code bits became latches, which took the controller
    from 1,387 to 1,199 transistors and the whole converter from about 1,700 to 1,500.
+4. Sampling windows by breakpoints rather than by a small step everywhere. A 20 ps step
+   everywhere took 59,241 Newton iterations on the speed deck at slow, a breakpoint every
+   35 ps in the windows alone 22,774, against 18,357 for the 100 ps step before (the
+   simulation cost note). The windows therefore cost about a quarter more, where a 20 ps
+   step would have cost three times as much.
+5. Device bypass again, with the windows (commit 771c144): it saved about 15%, but the plate
+   residue figure at fast went from 0.347 to 0.582 mV against its 0.5 mV row, and the 20 ps
+   reference read about 0.02 mV there. It was taken out again (commit 8129119).
 
-The row is out of reach with this specification. Device evaluation is three quarters of the
-analysis time and scales with the transistor count, the step is set by the circuit's own
-activity, and the controller, simulated as sky130_fd_sc_hd cells with junction areas, holds
-most of the transistors. The rows that the specification asks for need the 20 runs.
+The row is out of reach with this specification and these benches. Device evaluation is
+three quarters of the analysis time and scales with the transistor count, the step is set by
+the circuit's own activity and, in the windows, by the accuracy that the held difference
+needs, and the controller, simulated as sky130_fd_sc_hd cells with junction areas, holds
+most of the transistors. The rows that the specification asks for need the 20 runs. The lever
+not yet tried is the controller as an event-driven digital model in the whole-converter decks,
+which would give up the transistor-level check of its outputs that found the comparator-clock
+glitch at the end of a forced result (the failure note on the comparator clock at the end of a
+forced result).

@@ -287,33 +287,33 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
 Status of the covers
 --------------------
 
-From the clean-clone sign-off run named in the README (commit 2ddd225, schematic, with the
-array extracted from its layout; the model on block runs of the same run), and the runs
-the notes in ``doc/failures`` name:
+From the clean-clone sign-off run named in the README (commit fc69fd5, schematic, with the
+array extracted from its layout, the whole-converter decks with their sampling windows; the
+model on block runs of the same run), and the runs the notes in ``doc/failures`` name:
 
 - D1 and D3: the gain is centred so that +-1 ns at the fast corner reads within 1 to 254 in
-  both ranges (fine 11 to 245 and coarse 9 to 246 at +-0.95 of full scale).
+  both ranges (fine 10 to 245 and coarse 9 to 246 at +-0.95 of full scale).
 - D2 and D11: at slow +-0.95 ns uses about +-74 codes, up from +-51. The coarse row is met at
-  every corner. The fine row reads 0.916 LSB at tt, 2.701 at slow and 1.204 at fast, and is
-  reported out of reach after four attempts. The model's SNDR is 45.91 dB at tt and 44.20 dB
-  at slow, so the slow corner meets 44 dB by 0.2 dB, as the plan expected. The 120 pF PFD
-  supply filter narrowed the spread of M over the corners from 10% to 5%.
+  every corner. The fine row reads 0.797 LSB at tt, 1.083 at slow and 1.012 at fast; at slow
+  it is met without margin (E6). The model's SNDR is 45.74 dB at tt and 44.26 dB at slow,
+  so the slow corner meets 44 dB by 0.26 dB, as the plan expected. The 120 pF PFD supply
+  filter narrowed the spread of M over the corners from 10% to 5%.
 - D4, D6, D7, R1, R2 and R3: the edges bench's cases 0 to 8 at every corner. The repeat of
-  the first delay after a RST_N pulse (C1) has its own row and reads one code off at tt,
-  where the first sample after power-up is the odd one. The logic bench's reset test
-  passes on the RTL and on the synthesised cells.
+  the first delay after a RST_N pulse (C1) has its own row and reads the same code at every
+  corner. The logic bench's reset test passes on the RTL and on the synthesised cells.
 - D5: the logic bench, with RANGE changes at random times, reads no failure.
-- D8 and R5: the ripple spread is 1 at slow and 0 at fast, which meets the row.
+- D8 and R5: the ripple spread is 1 at slow and 1 at fast, which meets the row.
 - D9 and D10: the comparator offset sigma is 1.82 mV over 30 seeds against the 1.5 mV of the
   budget, traded for power (the comparator note on the weak tail). The five mismatch runs of
   the fine bench read 0.897 to 0.960 LSB.
 - C1: the plate residue rows, met with the supply ripple on as well (the comparator pair's
-  well is filtered); C4: the DOUT-against-decisions rows (zero at every corner and seed),
-  the logic bench, and the speed bench at tt rerun at a 20 ps maximum step (plain ngspice on
-  the deck of the clean-clone run of commit 2f2107e) reads the same codes, 128, 127 and 218,
-  with DOUT equal to the decisions; a fine run at 20 ps was started and stopped unfinished
-  after 65 minutes of CPU; C2: the frontend bench; C3: the comparator bench's kickback
-  figures (at most 0.03 mV); C5: every whole-converter bench runs on the annotated cells.
-- R4: the model's dense sweep reads 1.514 LSB at tt, 1.763 at slow and 1.551 at fast against
+  well is filtered); C4: the DOUT-against-decisions rows (zero at every corner and seed) and
+  the logic bench; C2: the frontend bench; C3: the comparator bench's kickback figures;
+  C5: every whole-converter bench runs on the annotated cells.
+- R4: the model's dense sweep reads 1.866 LSB at tt, 2.102 at slow and 1.203 at fast against
   1.5, because every point's quantization counts and the end codes are 1.4 to 1.6 LSB wide.
-  The code centres err by at most 0.42 LSB.
+  The code centres err by at most 0.60 LSB.
+- E1: the conversion_error rows read zero at every corner and seed; the 10 ps rerun of the
+  fine bench's first four conversions agrees in seven of eight codes and explains the
+  eighth. E4: held_agreement reads 0.193 codes at tt, and ``make agree`` 0.337 at slow and
+  0.367 at fast. E5: the datasheet's reference section. E2 and E3 stand on the pending list.

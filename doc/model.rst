@@ -141,7 +141,8 @@ Results
 
 These are model figures on schematic block runs (the capacitor array extracted from its
 drawn layout), from ``signoff sim signoff/tdc.toml model --corner tt|slow|fast --samples 0``
-on commit 76f9aea, with the fixed seed. The figures in brackets are the same bench with the
+on commit 76f9aea, with the fixed seed; the clean-clone run of commit fc69fd5 read the same
+figures. The figures in brackets are the same bench with the
 single exponential and the lower plate's step (commit b05518e, and the same figures in the
 clean-clone sign-off run of commit 2ddd225). The block runs gave the same fits in both.
 
@@ -325,132 +326,14 @@ limits at that corner, then the bench's own output, and leaves the run, with the
 decks, the whole-converter trace and ``model_parameters.json``, in ``build/agree/CORNER/``.
 Each run takes about 30 CPU-minutes, 27 of them in the whole-converter deck.
 
-These are the runs of ``make agree CORNER=tt``, ``make agree CORNER=slow`` and ``make agree
-CORNER=fast`` on commit 76f9aea (model on schematic block runs, against the schematic with
-the extracted array). Each cell gives the code and, in brackets, the held difference in codes.
+These are the agreement bench at tt in the clean-clone run of commit fc69fd5, and the runs of
+``make agree CORNER=slow`` and ``make agree CORNER=fast`` on commit ac5b443, which has the
+same sources (model on schematic block runs, against the schematic with the extracted array;
+the whole-converter deck with its sampling windows). Each cell gives the code and, in
+brackets, the held difference in codes.
 
 .. list-table::
    :header-rows: 1
-
-   * - Delay (ps)
-     - tt, transistors
-     - tt, model
-     - slow, transistors
-     - slow, model
-     - fast, transistors
-     - fast, model
-   * - -950.0
-     - 33 (-94.71)
-     - 33 (-94.86)
-     - 53 (-74.24)
-     - 54 (-73.99)
-     - 10 (-117.40)
-     - 10 (-117.53)
-   * - -823.3
-     - 43 (-84.34)
-     - 43 (-84.39)
-     - 62 (-65.71)
-     - 62 (-65.45)
-     - 22 (-105.29)
-     - 22 (-105.32)
-   * - -696.7
-     - 54 (-73.30)
-     - 54 (-73.33)
-     - 71 (-56.65)
-     - 71 (-56.53)
-     - 36 (-91.88)
-     - 35 (-92.18)
-   * - -570.0
-     - 66 (-61.61)
-     - 66 (-61.62)
-     - 80 (-47.56)
-     - 80 (-47.28)
-     - 50 (-78.15)
-     - 50 (-77.99)
-   * - -443.3
-     - 78 (-49.11)
-     - 78 (-49.20)
-     - 90 (-37.86)
-     - 90 (-37.53)
-     - 65 (-62.71)
-     - 65 (-62.69)
-   * - -316.7
-     - 91 (-36.20)
-     - 92 (-36.01)
-     - 100 (-27.74)
-     - 100 (-27.48)
-     - 81 (-46.42)
-     - 81 (-46.63)
-   * - -190.0
-     - 105 (-22.46)
-     - 105 (-22.44)
-     - 110 (-17.18)
-     - 111 (-16.84)
-     - 98 (-29.19)
-     - 98 (-29.19)
-   * - -63.3
-     - 120 (-7.95)
-     - 120 (-7.75)
-     - 121 (-6.01)
-     - 122 (-6.00)
-     - 117 (-10.06)
-     - 118 (-9.88)
-   * - +63.3
-     - 135 (+7.91)
-     - 135 (+7.80)
-     - 133 (+5.87)
-     - 133 (+5.96)
-     - 137 (+10.06)
-     - 137 (+9.85)
-   * - +190.0
-     - 150 (+22.40)
-     - 150 (+22.33)
-     - 144 (+17.07)
-     - 144 (+16.77)
-     - 157 (+29.19)
-     - 157 (+29.10)
-   * - +316.7
-     - 164 (+36.16)
-     - 163 (+35.94)
-     - 155 (+27.43)
-     - 155 (+27.37)
-     - 174 (+46.53)
-     - 174 (+46.68)
-   * - +443.3
-     - 177 (+49.20)
-     - 177 (+49.25)
-     - 165 (+37.77)
-     - 165 (+37.43)
-     - 190 (+62.97)
-     - 190 (+62.83)
-   * - +570.0
-     - 189 (+61.83)
-     - 189 (+61.72)
-     - 175 (+47.51)
-     - 175 (+47.28)
-     - 206 (+78.46)
-     - 206 (+78.18)
-   * - +696.7
-     - 201 (+73.52)
-     - 201 (+73.49)
-     - 184 (+56.60)
-     - 184 (+56.61)
-     - 220 (+92.29)
-     - 220 (+92.39)
-   * - +823.3
-     - 212 (+84.59)
-     - 212 (+84.60)
-     - 193 (+65.77)
-     - 193 (+65.55)
-     - 233 (+105.64)
-     - 233 (+105.56)
-   * - +950.0
-     - 223 (+94.99)
-     - 223 (+95.08)
-     - 202 (+74.22)
-     - 202 (+74.12)
-     - 245 (+117.90)
-     - 245 (+117.77)
 
 .. list-table::
    :header-rows: 1
@@ -460,26 +343,31 @@ the extracted array). Each cell gives the code and, in brackets, the held differ
      - slow
      - fast
    * - error_lsb (codes that differ)
-     - 1 (2 of 16)
      - 1 (3 of 16)
-     - 1 (2 of 16)
+     - 1 (3 of 16)
+     - 1 (3 of 16)
    * - held_error_codes
-     - 0.219
-     - 0.338
-     - 0.297
+     - 0.193
+     - 0.337
+     - 0.367
    * - dac_lsb_mv, transistors / model
-     - 3.6703 / 3.6691
-     - 3.7390 / 3.7353
-     - 3.5966 / 3.5900
+     - 3.6730 / 3.6691
+     - 3.7416 / 3.7353
+     - 3.5943 / 3.5900
 
-No code differs by more than one, and every held difference agrees within 0.34 code. At tt
+No code differs by more than one, and every held difference agrees within 0.37 code. At tt
 and fast the differences change sign along the range and follow the jagged part of the
-front end's residual (below). At slow the model's held difference is smaller in size than
-the transistors' at 14 of 16 delays, by 0.18 code on average and at most 0.34, with no trend
-along the range. That looks like a larger step at zero delay in the whole converter than in
-the front-end deck rather than a gain error, and the cause is not separated. Note that at slow the
-transistors' top code is 202, within 0.22 code of the threshold to 201 (E6 in the design
-review).
+front end's residual (below); at fast the largest is 0.36 code at +570.0 ps, then 0.25 code at
+the top and 0.23 code at +63.3 ps. At slow the model's held difference is smaller in size
+than the transistors' at 13 of 16 delays, by at most 0.34 code, with no trend along the
+range. That looks like a larger step at zero delay in the whole converter than in the
+front-end deck rather than a gain error, and the cause is not separated; the front-end deck's
+own step error of up to 0.13 code at slow (below) is of the same order. Note that the slow
+corner's bottom code, 53, lies within 0.08 code of the threshold to 54 (the simulation cost
+note, the fine bench at 10 ps).
+
+An earlier set of these runs, on commit 76f9aea with device bypass in the whole-converter
+deck, read held_error_codes 0.219, 0.338 and 0.297 at tt, slow and fast.
 
 Before the changes here, in the clean-clone sign-off run of commit 2ddd225 (tt, whole
 converter at a 100 ps maximum step), the model read one code higher than the transistors at

@@ -37,69 +37,73 @@ delay cell of that many periods.
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit 2ddd225 (`signoff run -j 8`
-on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 56 min 46 s on 8 cores, 389
-CPU-minutes, with an empty HOME). Transistor figures are schematic (transistors with
-junction areas, the controller as its synthesised cells with junction areas, estimated wire
-loads between blocks) with the capacitor array extracted from its drawn layout. Model
-figures come from the Python model on that run's own block runs at the same corner. The
-verdicts were SIGNOFF FAIL for the converter, only because the ripple row was met while it
-still stood on the pending list, and SIGNOFF PASS for the drawn array. Commit a3eea93 took
-that row off and changed only documents, plots and the pending list. Its own clean-clone CI
-run (53 min 29 s on 8 cores, about 372 CPU-minutes) gave the same figures, SIGNOFF OPEN for
-the converter, because every row it missed stands on the pending list, and SIGNOFF PASS for
-the array. Nothing is signed off while the converter is open.
+All figures come from one clean-clone run of `.ci/run` on commit fc69fd5 (`signoff run -j 8`
+on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 1 h 15 min 47 s on 8 cores and
+512 CPU-minutes, user plus system, with an empty HOME and nothing else on the machine).
+Transistor figures are schematic (transistors with junction areas, the controller as its
+synthesised cells with junction areas, estimated wire loads between blocks) with the
+capacitor array extracted from its drawn layout. The whole-converter decks resolve every
+sampling window under 20 ps. Model figures come from the Python model on that run's own block
+runs at the same corner. The verdicts were SIGNOFF OPEN for the converter, because the one row
+it missed (model_dense_sweep) stands on the pending list, and SIGNOFF PASS for the drawn array.
+Nothing is signed off while the converter is open.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typ, fine.bad_codes | 0 | 0 | | | met |
 | function, fine.bad_codes | 0 | 0 | 0 | 0 | met |
-| linearity_fine, fine.error_lsb | 1.5 LSB | 0.916 | 2.701 | 1.204 | missed at slow, out of reach after four attempts (D2) |
-| linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.835 | met |
+| linearity_fine, fine.error_lsb | 1.5 LSB | 0.797 | 1.083 | 1.012 | met; at slow without margin (below) |
+| linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.797 | met |
 | linearity_mismatch, 5 seeds at tt | 1.5 LSB | 0.897 to 0.960 | | | met |
-| conversion_time, speed.conv_ns | 100 ns | 53.72 | 73.90 | 50.94 | met, extracted array |
-| ripple, ripple.spread_lsb | 1 LSB | | 1 | 0 | met |
-| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.042 to 0.089 | | | met, extracted array |
+| conversion_time, speed.conv_ns | 100 ns | 54.00 | 74.03 | 50.77 | met |
+| ripple, ripple.spread_lsb | 1 LSB | | 1 | 1 | met |
+| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.042 to 0.089 | | | met |
 | power, fine.power_uw | 300 uW | 297.1 | | | met |
 | startup, startup.delay_ns | 10 ns | 2.61 | 3.238 | 2.68 | met |
-| model_sndr, model.sndr_db | 44 dB | 45.91 | 44.20 | | met, model |
+| model_sndr, model.sndr_db | 44 dB | 45.74 | 44.26 | | met, model |
 | model_agreement, agree.error_lsb | 1 LSB | 1 | | | met, model against schematic |
-| model_dnl (stretch), model.dnl_lsb | 0.5 LSB | 0.076 | | | met, model |
+| model_dnl (stretch), model.dnl_lsb | 0.5 LSB | 0.074 | | | met, model |
 | comparator_offset (stretch), sigma of 30 seeds | 3 mV | 1.82 | | | met |
 | logic_bench, logic.failures | 0 | 0 | | | met, RTL and synthesised cells in Icarus |
 | logic_routing, flow.violations | 0 | 0 | | | met, stock OpenROAD flow |
-| logic_setup, flow.setup_slack_ns | 0 ns | 0.130 | | | met, worst of the flow's slow and fast corners |
-| logic_hold, flow.hold_slack_ns | 0 ns | 0.255 | | | met, worst of the flow's slow and fast corners |
+| logic_setup, flow.setup_slack_ns | 0 ns | 0.194 | | | met, worst of the flow's slow and fast corners |
+| logic_hold, flow.hold_slack_ns | 0 ns | 0.250 | | | met, worst of the flow's slow and fast corners |
 | edges (own row), edges.bad_codes | 0 | 0 | 0 | 0 | met |
-| reset_repeat (own row), edges.repeat_codes | 0 | 1 | 0 | 0 | missed at tt |
-| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.171 | 0.194 | 0.347 | met |
-| plate_residue_coarse (own row) | 0.5 mV | 0.172 | 0.184 | 0.423 | met |
-| plate_residue_ripple (own row) | 0.5 mV | | 0.246 | 0.274 | met |
+| reset_repeat (own row), edges.repeat_codes | 0 | 0 | 0 | 0 | met |
+| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.170 | 0.186 | 0.267 | met |
+| plate_residue_coarse (own row) | 0.5 mV | 0.145 | 0.213 | 0.206 | met |
+| plate_residue_ripple (own row) | 0.5 mV | | 0.273 | 0.348 | met |
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
+| conversion_error (own rows), fine, coarse, ripple, speed, edges and 5 seeds | 0 | 0 | 0 | 0 | met |
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
-| model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.514 | 1.763 | 1.551 | missed, model |
+| held_agreement (own row), agree.held_error_codes | 0.5 codes | 0.193 | | | met, model against schematic |
+| model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.102 | 1.203 | missed, model |
 
-Since that run the model takes the front end's measured residual over its exponentials and
-the DAC step of the plate difference, and the agreement bench compares the held plate
-differences as well (own row held_agreement, agree.held_error_codes, at most 0.5 codes at
-tt). On commit 76f9aea, outside a clean-clone run, `make agree` read 0.219 codes at tt,
-0.338 at slow and 0.297 at fast with error_lsb 1 at each, and the model bench read sndr_db
-45.74, 44.26 and 46.82 dB against 46.29, 44.51 and 47.61 dB for an ideal quantizer at the
-same gain, and dense_error_lsb 1.866, 2.102 and 1.203 (model against schematic, details
-in `doc/model.rst`).
+The slow fine row is met without margin. On that run's own held plate differences only 39% of
+the code grid's phases pass, and the same deck at a 10 ps maximum step reads the bottom code
+one higher, with which the row would read 2.123 LSB (`doc/simulation_cost.rst`). The
+attempts for margin, a local reference reservoir for the charging switches and a higher gain,
+met the slow row with room but lost model_sndr at slow and two of the five mismatch seeds at
+tt, and were not kept (`doc/attempts.rst`). The reference's source impedance therefore still
+shapes the charging curve, and the datasheet states the source for which the figures hold.
+
+Outside CI, `make agree` at slow and fast on commit ac5b443 read error_lsb 1 at both and
+held_error_codes 0.337 and 0.367 (model against schematic, details in `doc/model.rst`).
+The model bench reads sndr_db 45.74, 44.26 and 46.82 dB at tt, slow and fast against 46.29,
+44.51 and 47.61 dB for an ideal quantizer at the same gain.
 
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
 with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
 planted layout fault was caught by LVS. The three planted faults of the converter were
 caught: the DAC-driver slip by dac_mismatch, the dropped fine resistor strip by model_sndr
-(the model bench read about 20.7 dB on a patched copy) and the decision stored in the wrong
-bit by the logic bench. The comparator noise that the model uses is a .noise estimate of the
-integration phase, 129.7 uV rms input-referred at tt, because ngspice devices are silent in
-transient. The key parameters over the corners, the transfer curves and the model's curves
-are in `doc/datasheet.md`, the model in `doc/model.rst` and the controller's flow in
-`doc/flow.rst`. The rows still missed, with their attempts, are in `doc/attempts.rst`, and
-CI's CPU time, more than twice the 150 CPU-minutes it may take, is explained there and in
-`doc/simulation_cost.rst`.
+(20.64 dB at tt) and the decision stored in the wrong bit by the logic bench. The comparator
+noise that the model uses is a .noise estimate of the integration phase, 129.7 uV rms
+input-referred at tt, because ngspice devices are silent in transient. The key parameters
+over the corners, the transfer curves and the model's curves are in `doc/datasheet.md`, the
+model in `doc/model.rst` and the controller's flow in `doc/flow.rst`. The rows still missed
+and the open items, with their attempts, are in `signoff/pending` and `doc/attempts.rst`,
+and CI's CPU time, more than twice the 220 CPU-minutes it may take, is explained there and
+in `doc/simulation_cost.rst`.
 
 ## Tools
 
@@ -156,8 +160,10 @@ CI prints that list.
 ## Testbenches
 
 Times are the CPU time of one run with one thread, read off the simulator while eight runs
-shared the 8-core machine, on the revision with the 120 pF PFD filter. The speed, dac,
-comparator and startup times come from runs of the revision before it.
+shared the 8-core machine, on earlier revisions without the sampling windows. With the windows
+the agreement bench's whole-converter deck took 1,511 and 1,499 CPU-seconds at slow and fast
+(`make agree` on commit ac5b443), so a whole-converter run now takes about 25 CPU-minutes or
+more, and the CI run named above took 512 CPU-minutes in all.
 
 | Bench | What it shows | Figures | Time |
 |---|---|---|---|

@@ -67,65 +67,55 @@ attempts note, margin section).
 
 ## Key parameters
 
-Every figure comes from the clean-clone sign-off run of commit 2ddd225 (`.ci/run`, all
-benches at the three corners). Schematic means transistors with junction areas and
-estimated wire loads, the controller as its synthesised sky130_fd_sc_hd cells with
-junction areas, and the capacitor array extracted from its drawn layout. Model means the
-Python model on parameters from that run's own block runs at the same corner. Min and max
-are over the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C high) and fast
-(ff, 1.98 V, 125 C, R and C low), with VREF at 1.20 V, and typ is tt.
+Every figure comes from the clean-clone run of `.ci/run` on commit fc69fd5 (all benches at
+the three corners, the whole-converter decks with their sampling windows resolved under
+20 ps). Schematic means transistors with junction areas and estimated wire loads, the
+controller as its synthesised sky130_fd_sc_hd cells with junction areas, and the capacitor
+array extracted from its drawn layout. Model means the Python model on parameters from that
+run's own block runs at the same corner. Min and max are over the corners tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 125 C, R and C low), with VREF
+at 1.20 V from 10 ohm and 1 nH, and typ is tt.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Codes from mid-scale at +0.95 ns | fine | 74.5 (slow) | 94.5 | 117.5 (fast) | codes | fine bench, schematic |
 | Codes from mid-scale at +3.8 ns | coarse | 72.5 (slow) | 93.5 | 118.5 (fast) | codes | coarse bench, schematic |
-| Worst error after map and endpoint fit | fine, 16 delays | 0.916 (tt) | 0.916 | 2.701 (slow) | LSB | fine bench, schematic |
+| Worst error after map and endpoint fit | fine, 16 delays | 0.797 (tt) | 0.797 | 1.083 (slow) | LSB | fine bench, schematic |
 | Worst error after map and endpoint fit | coarse, 16 delays | 0.710 (tt) | 0.710 | 1.264 (slow) | LSB | coarse bench, schematic |
 | Worst error, 5 mismatch seeds | fine, 16 delays, tt | 0.897 | | 0.960 | LSB | fine bench, schematic |
-| Worst error over a dense sweep | worse range | 1.514 (tt) | 1.514 | 1.763 (slow) | LSB | model bench, model |
-| SNDR, 1.8 ns peak-to-peak sinusoid | fine | 44.20 (slow) | 45.91 | 46.99 (fast) | dB | model bench, model |
-| DNL, long ramp | fine | 0.049 (slow) | 0.076 | 0.092 (fast) | LSB | model bench, model |
-| INL, long ramp | fine | 0.254 (slow) | 0.286 | 0.472 (fast) | LSB | model bench, model |
+| Worst error over a dense sweep | worse range | 1.203 (fast) | 1.866 | 2.102 (slow) | LSB | model bench, model |
+| SNDR, 1.8 ns peak-to-peak sinusoid | fine | 44.26 (slow) | 45.74 | 46.82 (fast) | dB | model bench, model |
+| SNDR of an ideal quantizer at the same gain | fine | 44.51 (slow) | 46.29 | 47.61 (fast) | dB | model bench, model |
+| DNL, long ramp | fine | 0.074 (tt) | 0.074 | 0.090 (slow) | LSB | model bench, model |
+| INL, long ramp | fine | 0.324 (slow) | 0.496 | 0.544 (fast) | LSB | model bench, model |
 | Model against transistors | 16 fine delays, tt | | 1 | | codes | agree bench, model and schematic |
-| Conversion time, later edge to ARM | | 50.94 (fast) | 53.72 | 73.90 (slow) | ns | speed bench, schematic |
-| Code spread, 0.5 ns with 50 mV pp ripple | fine, 16 conversions | 0 (fast) | | 1 (slow) | LSB | ripple bench, schematic |
+| Held difference, model against transistors | 16 fine delays, tt | | 0.193 | | codes | agree bench, model and schematic |
+| Conversion time, later edge to ARM | | 50.77 (fast) | 54.00 | 74.03 (slow) | ns | speed bench, schematic |
+| Code spread, 0.5 ns with 50 mV pp ripple | fine, 16 conversions | 1 (slow) | | 1 (fast) | LSB | ripple bench, schematic |
 | Power from VDD and VREF | 10 MS/s, fine | | 297.1 | | uW | fine bench, schematic |
-| Plate residue 1 ns before a sample | fine | 0.171 (tt) | 0.171 | 0.347 (fast) | mV | fine bench, schematic |
-| Plate residue 1 ns before a sample | coarse | 0.172 (tt) | 0.172 | 0.423 (fast) | mV | coarse bench, schematic |
-| Plate residue with the supply ripple | fine | 0.246 (slow) | | 0.274 (fast) | mV | ripple bench, schematic |
+| Plate residue 1 ns before a sample | fine | 0.170 (tt) | 0.170 | 0.267 (fast) | mV | fine bench, schematic |
+| Plate residue 1 ns before a sample | coarse | 0.145 (tt) | 0.145 | 0.213 (slow) | mV | coarse bench, schematic |
+| Plate residue with the supply ripple | fine | 0.273 (slow) | | 0.348 (fast) | mV | ripple bench, schematic |
+| Time constant tau | fine | 1.732 (fast) | 2.288 | 2.907 (slow) | ns | frontend bench, schematic |
+| Time constant tau | coarse | 8.151 (fast) | 10.756 | 14.154 (slow) | ns | frontend bench, schematic |
+| Map constant M measured | fine (map uses 272) | 265.6 (slow) | 279.5 | 279.5 (tt) | | frontend bench, schematic |
+| Map constant M measured | coarse (map uses 313) | 310.2 (slow) | 314.5 | 318.2 (fast) | | frontend bench, schematic |
+| Error after map and endpoint fit, before quantization | fine, 16 delays | 0.549 (slow) | 0.587 | 0.587 (tt) | LSB | frontend bench, schematic |
 | DAC worst code-step error | 20 seeds, tt | 0.042 | | 0.089 | LSB | dac bench, extracted array |
 | Comparator offset, sigma | 30 seeds, tt | | 1.82 | | mV | comparator bench, schematic |
 | Comparator input noise, .noise estimate | integration phase | 102.9 (slow) | 129.7 | 160.4 (fast) | uV rms | comparator deck of the model bench, schematic |
 | Delay-cell delay after a VDD ramp | worse of two ramps | 2.61 (tt) | 2.61 | 3.238 (slow) | ns | startup bench, schematic |
 
-The front end has changed since that run: the charging switches take their charge from a
-local reference reservoir, and the fine resistors are shorter. Its own figures below come
-from the frontend bench (`signoff sim signoff/tdc.toml frontend --corner tt|slow|fast
---samples 0`, commit 64d09d1, schematic with the extracted array, VREF from 10 ohm and
-1 nH). The whole-converter rows above have not been rerun on that commit.
-
-| Parameter | Condition | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| Time constant tau | fine | 1.484 (fast) | 1.974 | 2.503 (slow) | ns | frontend bench, schematic |
-| Time constant tau | coarse | 7.970 (fast) | 10.460 | 13.745 (slow) | ns | frontend bench, schematic |
-| Map constant M measured | fine (map uses 254) | 244.1 (slow) | 258.0 | 258.0 (tt) | | frontend bench, schematic |
-| Map constant M measured | coarse (map uses 306) | 300.8 (slow) | 305.4 | 310.4 (fast) | | frontend bench, schematic |
-| Codes from mid-scale at +-1 ns, fit | fine | 80.4 (slow) | 102.5 | 125.8 (fast) | codes | frontend bench, schematic |
-| Error after map and endpoint fit, before quantization | fine, 16 delays | 0.479 (tt) | 0.479 | 0.599 (slow) | LSB | frontend bench, schematic |
-| Share of grid phases within 1.5 LSB | fine, 16 delays, 64 phases | 0.77 (slow) | 1.00 | 1.00 | | frontend bench, schematic |
-
-Since that run the model takes the front end's residual and the DAC step of the plate
-difference. On commit 76f9aea the model bench (`signoff sim signoff/tdc.toml model --corner
-C --samples 0`, model on schematic block runs) reads an SNDR of 44.26 dB at slow, 45.74 at
-tt and 46.82 at fast, where an ideal quantizer at each corner's gain reads 44.51, 46.29 and
-47.61 dB. The converter's own errors therefore cost 0.25 to 0.79 dB, and the rest follows
-the untrimmed gain.
+The fine row at slow is met without margin: on the run's own held differences 39% of the code
+grid's phases pass, and at a 10 ps maximum step the bottom code reads one higher, which would
+give 2.123 LSB (the simulation cost note). The converter's own errors cost 0.25 to 0.79 dB of
+SNDR against an ideal quantizer at each corner's gain; the rest follows the untrimmed gain.
 
 The comparator noise is a .noise estimate of the integration phase, because ngspice devices
 are silent in transient, and the model's SNDR uses it as one. The dense-sweep error counts
 the quantization of every point, and a fine code at the ends of the range is 1.4 to 1.6 LSB
-wide, so it exceeds the project's 1.5 LSB at every corner while the code centres err by at
-most 0.42 LSB (`doc/model.rst`).
+wide, so it exceeds the project's 1.5 LSB at tt and slow while the code centres err by at
+most 0.60 LSB (`doc/model.rst`).
 
 ## Transfer and error after the map
 
@@ -133,11 +123,10 @@ most 0.42 LSB (`doc/model.rst`).
 
 ![coarse range](coarse_transfer.png)
 
-The map constants are 254 (fine) and 306 (coarse), between the typical and slow values of M;
-the map constant note tells how they were chosen. The plots come from the clean-clone run,
-with the earlier front end and the constants 272 and 313. At slow the fine range now uses
-about ±77 codes for ±0.95 ns (±74 in the plots), each about 1.6 LSB wide at the ends, and its
-error after the map was missed there. The attempts note gives the analysis and the attempts.
+The map constants are 272 (fine) and 313 (coarse), midway between the typical and slow values
+of M; the map constant note tells how they were chosen. The plots come from the clean-clone
+run of commit fc69fd5. At slow the fine range uses about ±74 codes for ±0.95 ns, each about
+1.6 LSB wide at the ends.
 
 ## Model curves
 
@@ -147,11 +136,13 @@ error after the map was missed there. The attempts note gives the analysis and t
 
 DNL and INL come from `make dnl` at tt (a ramp of 1/64 LSB steps over ±0.95 ns, the
 fixed seed), and the SNDR curves from `tools/plot_sndr.py` with the model bench's
-parameters of the sign-off run at each corner. Both are model figures.
+parameters of the clean-clone run of commit fc69fd5 at each corner. Both are model figures.
 
 ## Controller
 
-These figures come from the same sign-off run of commit 2ddd225.
+The logic bench, violations and slacks come from the same clean-clone run of commit fc69fd5.
+The cell count and the routed area come from the run of commit 2ddd225, before commit 28bcb31
+changed the time-out logic, and were not read again.
 
 | Parameter | Value | Source |
 |---|---|---|
@@ -159,8 +150,8 @@ These figures come from the same sign-off run of commit 2ddd225.
 | Failures of the logic bench | 0 of about 133,000 checks a pass, RTL and synthesised cells | logic bench |
 | Routed area | 2,111 um2 at 57% utilisation | stock OpenROAD flow |
 | Routed DRC and antenna violations | 0 | stock OpenROAD flow |
-| Worst setup slack, 5% derate | 0.130 ns (ss, 1.60 V, -40 C) | stock OpenROAD flow, OpenSTA on the routed block |
-| Worst hold slack, 5% derate | 0.255 ns (ff, 1.95 V, 100 C) | stock OpenROAD flow, OpenSTA on the routed block |
+| Worst setup slack, 5% derate | 0.194 ns (ss, 1.60 V, -40 C) | stock OpenROAD flow, OpenSTA on the routed block |
+| Worst hold slack, 5% derate | 0.250 ns (ff, 1.95 V, 100 C) | stock OpenROAD flow, OpenSTA on the routed block |
 
 The flow's constraints and the traps met on the way are in `doc/flow.rst`. The routed block
 is not part of the converter's layout.
@@ -171,12 +162,12 @@ is not part of the converter's layout.
 
 The capacitor array holds 650 cap_mim_m3_1 units of 2 x 2 um, common-centroid with a dummy
 ring and a substrate tap ring, in 49,629 um2 (extracted area from the clean-clone run of
-commit b6b4201; the array has not changed since). It passes DRC, LVS and extraction in the
-sign-off run of commit 2ddd225.
+commit b6b4201, and 49,629 um2 again in the clean-clone run of commit fc69fd5). It passes DRC,
+LVS and extraction in that run.
 
 ## Limits not met
 
-The fine-range linearity at slow (2.701 LSB, out of reach after four recorded attempts),
-the repeat of the first sample after a RST_N pulse at tt (one code), the model's dense
-sweep (above 1.5 LSB at every corner) and CI's CPU time stand on the pending list
-(`signoff/pending`), each with its reason.
+The model's dense sweep (above 1.5 LSB at tt and slow) and CI's CPU time stand on the pending
+list (`signoff/pending`), each with its reason, beside the open items: the fine row at slow,
+met without margin; the front-end deck's step; the power-up bench; the PFD filter's area; and
+two crossed corners.
