@@ -335,6 +335,126 @@ brackets, the held difference in codes.
 .. list-table::
    :header-rows: 1
 
+   * - Delay (ps)
+     - tt, transistors
+     - tt, model
+     - slow, transistors
+     - slow, model
+     - fast, transistors
+     - fast, model
+   * - -950.0
+     - 33 (-94.68)
+     - 33 (-94.86)
+     - 53 (-74.14)
+     - 54 (-73.99)
+     - 10 (-117.52)
+     - 10 (-117.53)
+   * - -823.3
+     - 43 (-84.29)
+     - 43 (-84.39)
+     - 62 (-65.69)
+     - 62 (-65.45)
+     - 22 (-105.37)
+     - 22 (-105.32)
+   * - -696.7
+     - 54 (-73.26)
+     - 54 (-73.33)
+     - 71 (-56.61)
+     - 71 (-56.53)
+     - 36 (-91.94)
+     - 35 (-92.18)
+   * - -570.0
+     - 66 (-61.68)
+     - 66 (-61.62)
+     - 80 (-47.54)
+     - 80 (-47.28)
+     - 50 (-78.20)
+     - 50 (-77.99)
+   * - -443.3
+     - 79 (-49.08)
+     - 78 (-49.20)
+     - 90 (-37.83)
+     - 90 (-37.53)
+     - 65 (-62.79)
+     - 65 (-62.69)
+   * - -316.7
+     - 91 (-36.17)
+     - 92 (-36.01)
+     - 100 (-27.71)
+     - 100 (-27.48)
+     - 81 (-46.43)
+     - 81 (-46.63)
+   * - -190.0
+     - 105 (-22.44)
+     - 105 (-22.44)
+     - 110 (-17.18)
+     - 111 (-16.84)
+     - 98 (-29.21)
+     - 98 (-29.19)
+   * - -63.3
+     - 120 (-7.94)
+     - 120 (-7.75)
+     - 121 (-6.00)
+     - 122 (-6.00)
+     - 117 (-10.06)
+     - 118 (-9.88)
+   * - +63.3
+     - 135 (+7.94)
+     - 135 (+7.80)
+     - 133 (+5.90)
+     - 133 (+5.96)
+     - 138 (+10.08)
+     - 137 (+9.85)
+   * - +190.0
+     - 150 (+22.38)
+     - 150 (+22.33)
+     - 144 (+17.06)
+     - 144 (+16.77)
+     - 157 (+29.21)
+     - 157 (+29.10)
+   * - +316.7
+     - 163 (+36.13)
+     - 163 (+35.94)
+     - 155 (+27.39)
+     - 155 (+27.37)
+     - 174 (+46.56)
+     - 174 (+46.68)
+   * - +443.3
+     - 177 (+49.18)
+     - 177 (+49.25)
+     - 165 (+37.77)
+     - 165 (+37.43)
+     - 190 (+63.02)
+     - 190 (+62.83)
+   * - +570.0
+     - 189 (+61.77)
+     - 189 (+61.72)
+     - 175 (+47.50)
+     - 175 (+47.28)
+     - 206 (+78.54)
+     - 206 (+78.18)
+   * - +696.7
+     - 201 (+73.46)
+     - 201 (+73.49)
+     - 184 (+56.59)
+     - 184 (+56.61)
+     - 220 (+92.35)
+     - 220 (+92.39)
+   * - +823.3
+     - 212 (+84.54)
+     - 212 (+84.60)
+     - 193 (+65.74)
+     - 193 (+65.55)
+     - 233 (+105.74)
+     - 233 (+105.56)
+   * - +950.0
+     - 222 (+94.94)
+     - 223 (+95.08)
+     - 202 (+74.21)
+     - 202 (+74.12)
+     - 245 (+118.02)
+     - 245 (+117.77)
+
 .. list-table::
    :header-rows: 1
 
