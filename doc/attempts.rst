@@ -253,8 +253,8 @@ differences the pass fraction over the grid's phase is 0.39 at the constant 272,
 at tt and 0.98 at fast (``signoff sim`` of the fine bench at fast on the same commit,
 1.012 LSB). A change that moves the slow codes by a fraction of a code can therefore miss it
 again, and the clean-clone run named in the README gives the figure signed off. The deck's own
-step is such a change: at a 10 ps maximum step the bottom code reads 54, and with it the row
-would read 2.123 LSB (the simulation cost note, the fine bench at 10 ps). With attempts 1 and 2 reverted the reference's source impedance again shapes
+step is such a change: with all sixteen codes at a 10 ps maximum step the row reads 1.504 LSB,
+the bottom code and two others one higher (the simulation cost note, the fine bench at 10 ps). With attempts 1 and 2 reverted the reference's source impedance again shapes
 the curve, and the datasheet states the source for which the figures hold (the failure note
 on the reference impedance).
 

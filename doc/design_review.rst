@@ -278,9 +278,9 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
        and by the pass fraction over the code grid's phase, met the slow row in the whole
        converter but lost two rows that were met, so they were not kept. On the design
        without them the sampling windows read 1.083 LSB at slow, met, with a pass fraction of
-       0.39 over the grid's phase: met on its floor, without margin, and a 10 ps
-       rerun reads the bottom code one higher, which would miss it (``fine_slow_endpoint`` on
-       ``signoff/pending``).
+       0.39 over the grid's phase: met on its floor, without margin, and with all
+       sixteen codes at a 10 ps step it reads 1.504 LSB, which misses it
+       (``fine_slow_endpoint`` on ``signoff/pending``).
      - ``linearity_fine`` at slow at the accurate step; the pass fractions in the attempts
        note
 

@@ -193,11 +193,15 @@ The fine bench at 10 ps
 
 The fine deck was rerun with a 10 ps maximum step everywhere (``tran 10p ... 0 10p``, the
 window source held at 0 V, because its breakpoints add nothing at that step) at tt and at
-slow, on the sources of commit ac5b443 through ``signoff sim signoff/tdc.toml fine --corner
-tt,slow --samples 0`` with the deck edited. A whole 16-conversion run at 10 ps takes about
-150 CPU-minutes, so the transient stopped at 460 ns, after the first four conversions, which
-took about 42 CPU-minutes each. Their codes and held differences against the sign-off deck's
-(the same commit, ``signoff sim`` of the unedited deck):
+slow, through ``signoff sim signoff/tdc.toml fine --corner tt,slow --samples 0`` with the deck
+edited, and compared with the sign-off deck's codes and held differences (windows). A whole
+16-conversion run at 10 ps takes about 150 CPU-minutes, so the record is made of four runs of
+four conversions each. The first four conversions are the first 460 ns of the full deck, on
+the sources of commit ac5b443. Conversions 5 to 8, 9 to 12 and 13 to 16 each ran as a deck of
+their own four delays, started from reset, on the sources of commit a8ab85a (the circuits of
+ac5b443), about 40 CPU-minutes each. Those twelve conversions therefore follow a reset or
+their own deck's previous sample, not the full deck's history. The sign-off columns are the
+clean-clone run of commit fc69fd5 (the same circuits).
 
 .. list-table::
    :header-rows: 1
@@ -227,14 +231,77 @@ took about 42 CPU-minutes each. Their codes and held differences against the sig
      - 66 (-61.68)
      - 80 (-47.41)
      - 80 (-47.54)
+   * - -443.3
+     - 78 (-49.18)
+     - 79 (-49.08)
+     - 90 (-37.72)
+     - 90 (-37.83)
+   * - -316.7
+     - 91 (-36.20)
+     - 91 (-36.17)
+     - 100 (-27.68)
+     - 100 (-27.71)
+   * - -190.0
+     - 105 (-22.48)
+     - 105 (-22.44)
+     - 111 (-17.05)
+     - 110 (-17.18)
+   * - -63.3
+     - 120 (-7.85)
+     - 120 (-7.94)
+     - 122 (-5.95)
+     - 121 (-6.00)
+   * - +63.3
+     - 135 (+7.83)
+     - 135 (+7.94)
+     - 133 (+5.80)
+     - 133 (+5.90)
+   * - +190.0
+     - 150 (+22.40)
+     - 150 (+22.38)
+     - 144 (+16.89)
+     - 144 (+17.06)
+   * - +316.7
+     - 164 (+36.18)
+     - 163 (+36.13)
+     - 155 (+27.49)
+     - 155 (+27.39)
+   * - +443.3
+     - 177 (+49.28)
+     - 177 (+49.18)
+     - 165 (+37.61)
+     - 165 (+37.77)
+   * - +570.0
+     - 189 (+61.73)
+     - 189 (+61.77)
+     - 175 (+47.35)
+     - 175 (+47.50)
+   * - +696.7
+     - 201 (+73.52)
+     - 201 (+73.46)
+     - 184 (+56.70)
+     - 184 (+56.59)
+   * - +823.3
+     - 212 (+84.61)
+     - 212 (+84.54)
+     - 193 (+65.62)
+     - 193 (+65.74)
+   * - +950.0
+     - 223 (+95.09)
+     - 222 (+94.94)
+     - 202 (+74.18)
+     - 202 (+74.21)
 
-The held differences agree within 0.13 code, as the speed deck's did (0.22 mV). Seven of
-eight codes agree. The one that differs is the slow corner's bottom code: its held difference
-lies within 0.08 code of the threshold between 53 and 54 in both runs, and the 0.08 code
-between them decides it. That code is an endpoint of the fit. With 54 there and the other
-fifteen codes of the sign-off deck, the slow row reads 2.123 LSB instead of 1.083, so the slow
-fine row is met in the sign-off deck on a difference smaller than the deck's own step error
-(the pending list). The remaining twelve conversions were not run at 10 ps.
+The held differences of the two steps agree within 0.17 code at every delay. Six of the 32
+codes differ, each by one: at tt -443.3, +316.7 and +950 ps, at slow -950, -190 and -63.3 ps.
+In each, both held differences lie within 0.2 code of a whole code, where a decision
+threshold sits once the comparator's offset is counted, so the step's own error of about
+0.1 code decides it. Taken with all sixteen codes of the 10 ps
+runs, the fine row reads 1.218 LSB at tt (0.797 in the sign-off deck) and 1.504 LSB at slow
+(1.083), computed with ``tdc.conversions.endpoint_errors`` and the map constant 272. The slow
+row is therefore met in the sign-off deck and missed by 0.004 LSB at the finer step: it sits
+on its quantization floor, and which side of 1.5 it lands on turns on the step (the pending
+list). The tt row keeps a margin of 0.28 LSB at either step.
 
 What a run costs now
 --------------------

@@ -80,8 +80,9 @@ Nothing is signed off while the converter is open.
 | model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.102 | 1.203 | missed, model |
 
 The slow fine row is met without margin. On that run's own held plate differences only 39% of
-the code grid's phases pass, and the same deck at a 10 ps maximum step reads the bottom code
-one higher, with which the row would read 2.123 LSB (`doc/simulation_cost.rst`). The
+the code grid's phases pass, and with every code taken at a 10 ps maximum step the row reads
+1.504 LSB, over the limit by 0.004 (tt 1.218), because six codes whose held differences lie
+within 0.2 code of a whole code move by one (`doc/simulation_cost.rst`). The
 attempts for margin, a local reference reservoir for the charging switches and a higher gain,
 met the slow row with room but lost model_sndr at slow and two of the five mismatch seeds at
 tt, and were not kept (`doc/attempts.rst`). The reference's source impedance therefore still

@@ -107,8 +107,8 @@ at 1.20 V from 10 ohm and 1 nH, and typ is tt.
 | Delay-cell delay after a VDD ramp | worse of two ramps | 2.61 (tt) | 2.61 | 3.238 (slow) | ns | startup bench, schematic |
 
 The fine row at slow is met without margin: on the run's own held differences 39% of the code
-grid's phases pass, and at a 10 ps maximum step the bottom code reads one higher, which would
-give 2.123 LSB (the simulation cost note). The converter's own errors cost 0.25 to 0.79 dB of
+grid's phases pass, and with every code taken at a 10 ps maximum step it reads 1.504 LSB,
+just over the limit (the simulation cost note, schematic). The converter's own errors cost 0.25 to 0.79 dB of
 SNDR against an ideal quantizer at each corner's gain; the rest follows the untrimmed gain.
 
 The comparator noise is a .noise estimate of the integration phase, because ngspice devices
