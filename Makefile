@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
 CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow model dnl agree clean
+.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow model dnl agree cosim clean
 
 all: rtl
 
@@ -95,6 +95,12 @@ model: setup rtl gds $(MODEL_PARAMETERS)
 
 dnl: setup rtl gds $(MODEL_PARAMETERS)
 	$(PYTHON) -m tdc.model_run dnl $(MODEL_PARAMETERS) doc/model_dnl.csv doc/model_dnl.png
+
+# the controller as an event-driven model (Icarus in ngspice through d_cosim), outside CI:
+# build/cosim/tdc_ctrl_cosim.spice has the ports of the transistor netlist and takes its place
+# in a deck (the simulation cost note)
+cosim: rtl
+	$(PYTHON) tools/cosim.py build/rtl/tdc_ctrl.v build/cosim
 
 # the agreement bench at CORNER, outside CI: make agree CORNER=slow
 # Sign-off judges its rows at tt alone. At slow and fast signoff sim holds the same figures

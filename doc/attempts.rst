@@ -341,12 +341,20 @@ fault, the frontend bench about 5 at each corner, and the flow about 4.
    residue figure at fast went from 0.347 to 0.582 mV against its 0.5 mV row, and the 20 ps
    reference read about 0.02 mV there. It was taken out again (commit 8129119).
 
+6. The controller as an event-driven model (``make cosim``, outside CI): the synthesised
+   netlist in Icarus inside ngspice, cell delays from the kit's Liberty scaled by a chain of
+   the kit's cells simulated beside it. On the speed deck at tt it gave the same codes in
+   146 s of CPU against 392 s, but any XSPICE instance makes ngspice take about two thirds
+   more time points, and the model draws no supply current, so the power row would still need
+   a transistor run. Over CI it would come to about 265 CPU-minutes (the simulation cost note,
+   the controller as an event-driven model). It is not used.
+
 The row is out of reach with this specification and these benches. Device evaluation is
 three quarters of the analysis time and scales with the transistor count, the step is set by
 the circuit's own activity and, in the windows, by the accuracy that the held difference
 needs, and the controller, simulated as sky130_fd_sc_hd cells with junction areas, holds
-most of the transistors. The rows that the specification asks for need the 20 runs. The lever
-not yet tried is the controller as an event-driven digital model in the whole-converter decks,
-which would give up the transistor-level check of its outputs that found the comparator-clock
-glitch at the end of a forced result (the failure note on the comparator clock at the end of a
-forced result).
+most of the transistors. The rows that the specification asks for need the 20 runs. Even
+with the controller as an event-driven model, which would also give up the transistor-level
+check of its outputs that found the comparator-clock glitch at the end of a forced result
+(the failure note on the comparator clock at the end of a forced result), CI would take about
+265 CPU-minutes.

@@ -371,3 +371,60 @@ the controller's cells, and the iterations are set by the activity of the circui
 specification asks for the controller as sky130_fd_sc_hd cells simulated with junction areas,
 and a conversion of eight asynchronous decisions needs some 30 storage cells of at least 18
 transistors each, so no controller in those cells brings the run near 6 minutes.
+
+The controller as an event-driven model
+---------------------------------------
+
+The lever the attempts note left open was tried outside CI. ``make cosim`` (``tools/cosim.py``)
+turns the synthesised netlist into a subcircuit with the ports of the transistor netlist: the
+cells run in Icarus inside ngspice through d_cosim, on the kit's functional models, each cell
+output behind an inertial delay from the kit's Liberty at the typical corner for its load,
+scaled by the delay of a six-cell chain of the kit's cells that the deck simulates from the
+rising RST_N (1.158 at tt). The comparator clock's NOR stays transistors, so that DLY reaches
+CLKC without the bridges. Each input carries the Liberty capacitance of the pins it drives.
+The model draws no supply current.
+
+On the speed deck at tt of the clean-clone run of commit fc69fd5 (plain ngspice with
+``rusage``, with three to six other runs on the machine), its tdc_ctrl subcircuit swapped
+for the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Controller (speed deck, tt)
+     - CPU
+     - Time points (iterations)
+     - Outcome
+   * - transistors, as signed off
+     - 392 s
+     - 5,942 (23,529)
+     - codes 128, 127, 218; held +0.13, -0.28, +91.06; 53.97 ns; 298.9 uW
+   * - event-driven model
+     - 146 s
+     - 9,461 (39,419)
+     - same codes; held +0.16, -0.30, +90.83; 53.47 ns; 242.4 uW
+
+A Newton iteration costs a quarter of what it did, but the run takes two thirds more of
+them. The cause is XSPICE itself, not the model's outputs: the transistor deck with only the
+model's input bridges added, their digital outputs unused, took 8,936 time points and 41,578
+iterations, the same with bridges on the five fast inputs alone or on the six slow ones
+alone. On a ring of eleven of the kit's inverters at a 100 ps maximum step, ngspice took 214
+time points and read a period 7.6% long, and with one idle bridge on VDD 1,269 time points
+and 1.7%; at 10 ps both read the same period. With any XSPICE instance in the deck, ngspice
+limits its steps more closely, so the extra time points buy accuracy outside the sampling
+windows rather than waste it.
+
+In an earlier cut of the model the held difference at +900 ps followed its input loads:
++91.14 codes with none, +90.83 with the Liberty pin capacitance and 1 fF a pin, +90.59 with
+twice that, against +91.06 for the transistors. A bridge delay under the 100 ps maximum step lets an output land behind an
+accepted time point, and ngspice then prints a time-reversal error, which voids a sign-off run.
+That earlier cut, with 20 ps there, ran the fine deck at tt in 670 s of CPU and printed such
+errors; the transistor deck took about 1,600 s in the clean-clone run (its wall time on one
+thread).
+
+Taken over CI, the model would cost about 190 CPU-minutes for the 20 whole-converter decks
+(0.7 CPU-minute a conversion), the power row would still need a transistor run at tt, since
+the model draws no current (about 13 CPU-minutes without the windows, as the decks took
+before them), and the rest of CI took about 62 in the clean-clone run, so CI would stand
+near 265 CPU-minutes against 220. It is therefore not used
+in the sign-off decks.

@@ -115,7 +115,7 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off command; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | ngspice 45 | every bench |
 | Yosys with read_slang | synthesis of `rtl/tdc_ctrl.sv` to sky130_fd_sc_hd |
-| Icarus Verilog 13 | the controller's logic bench (`make logic`) |
+| Icarus Verilog 13 | the controller's logic bench (`make logic`) and its event-driven model (`make cosim`) |
 | OpenROAD-flow-scripts at `$FLOW_HOME` | the controller's stock flow (`make flow`), platform sky130hd |
 | SKY130 PDK at `$PDK_ROOT` | device models and the standard cells' SPICE |
 | Python 3 with numpy, scipy, pytest and gdstk | post-processing, generators, the model, the array's drawing and tests (`requirements.txt`) |
@@ -136,6 +136,7 @@ The project needs these on the machine:
 | `make model RANGE=fine CORNER=tt` | runs the model bench's block decks at CORNER once (kept in `build/model/CORNER/`), then prints the model's SNDR for a sinusoidal delay of 0.9 of full scale in RANGE |
 | `make dnl` | the model's DNL and INL of the fine range over a long ramp at CORNER, written to `doc/model_dnl.csv` and `doc/model_dnl.png` |
 | `make agree CORNER=slow` | the agreement bench at CORNER outside CI (sign-off runs it at tt alone): prints the code and held difference of the model and the transistors at the 16 fine delays, error_lsb and held_error_codes, and leaves its run in `build/agree/CORNER/` |
+| `make cosim` | writes the controller as an event-driven model (its synthesised cells in Icarus inside ngspice, Liberty delays scaled by a chain of the kit's cells) to `build/cosim/`, a subcircuit that can take the transistor netlist's place in a deck; not used by the sign-off decks (`doc/simulation_cost.rst`) |
 
 CI (`.ci/run`) installs the Python packages, builds from source (the controller netlist, its
 cells with junction areas and the array's GDS), runs `make test` and then `signoff run` on
