@@ -409,22 +409,21 @@ them. The cause is XSPICE itself, not the model's outputs: the transistor deck w
 model's input bridges added, their digital outputs unused, took 8,936 time points and 41,578
 iterations, the same with bridges on the five fast inputs alone or on the six slow ones
 alone. On a ring of eleven of the kit's inverters at a 100 ps maximum step, ngspice took 214
-time points and read a period 7.6% long, and with one idle bridge on VDD 1,269 time points
-and 1.7%; at 10 ps both read the same period. With any XSPICE instance in the deck, ngspice
-limits its steps more closely, so the extra time points buy accuracy outside the sampling
-windows rather than waste it.
+time points and read a period 7.6% longer than at a 2 ps step, and with one idle bridge on
+VDD 1,269 time points and 1.7% longer; at 10 ps both read the same period. With any XSPICE
+instance in the deck ngspice limits its steps more closely, so the extra time points buy
+accuracy outside the sampling windows rather than waste it.
 
 In an earlier cut of the model the held difference at +900 ps followed its input loads:
 +91.14 codes with none, +90.83 with the Liberty pin capacitance and 1 fF a pin, +90.59 with
-twice that, against +91.06 for the transistors. A bridge delay under the 100 ps maximum step lets an output land behind an
-accepted time point, and ngspice then prints a time-reversal error, which voids a sign-off run.
-That earlier cut, with 20 ps there, ran the fine deck at tt in 670 s of CPU and printed such
-errors; the transistor deck took about 1,600 s in the clean-clone run (its wall time on one
-thread).
+twice that, against +91.06 for the transistors. A bridge delay under the 100 ps maximum step
+lets an output land behind an accepted time point, and the co-simulation then prints a
+time-reversal error, which voids a sign-off run. That earlier cut, with 20 ps there, ran the
+fine deck at tt in 670 s of CPU and printed such errors; the transistor deck took about
+1,600 s in the clean-clone run (its wall time on one thread).
 
 Taken over CI, the model would cost about 190 CPU-minutes for the 20 whole-converter decks
 (0.7 CPU-minute a conversion), the power row would still need a transistor run at tt, since
 the model draws no current (about 13 CPU-minutes without the windows, as the decks took
 before them), and the rest of CI took about 62 in the clean-clone run, so CI would stand
-near 265 CPU-minutes against 220. It is therefore not used
-in the sign-off decks.
+near 265 CPU-minutes against 220. It is therefore not used in the sign-off decks.
