@@ -46,6 +46,8 @@ capacitor array extracted from its drawn layout. The whole-converter decks resol
 sampling window under 20 ps. Model figures come from the Python model on that run's own block
 runs at the same corner. The verdicts were SIGNOFF OPEN for the converter, because the one row
 it missed (model_dense_sweep) stands on the pending list, and SIGNOFF PASS for the drawn array.
+A second clean-clone run, of commit 6a30807 (the same circuits and benches), read every figure
+the same, in 1 h 25 min 47 s and 573 CPU-minutes.
 Nothing is signed off while the converter is open.
 
 | Row | Limit | tt | slow | fast | Status |
