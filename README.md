@@ -83,8 +83,8 @@ Nothing is signed off while the converter is open.
 
 The slow fine row is met without margin. On that run's own held plate differences only 39% of
 the code grid's phases pass, and with every code taken at a 10 ps maximum step the row reads
-1.504 LSB, over the limit by 0.004 (tt 1.218), because six codes whose held differences lie
-within 0.2 code of a whole code move by one (`doc/simulation_cost.rst`). The
+1.504 LSB, over the limit by 0.004 (tt 1.218), because three slow codes whose held
+differences lie within 0.2 code of a whole code read one higher (`doc/simulation_cost.rst`). The
 attempts for margin, a local reference reservoir for the charging switches and a higher gain,
 met the slow row with room but lost model_sndr at slow and two of the five mismatch seeds at
 tt, and were not kept (`doc/attempts.rst`). The reference's source impedance therefore still
