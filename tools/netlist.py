@@ -64,15 +64,18 @@ def parse(text):
             widths[port] = (int(msb), int(lsb)) if msb else None
 
     ports = []
+    scalar_directions = {}
     for port in (p.strip() for p in port_list.split(",")):
         if port not in directions:
             raise NetlistError(f"port {port} has no direction")
         if widths[port] is None:
-            ports.append(port)
+            bits = [port]
         else:
             msb, lsb = widths[port]
             step = -1 if msb >= lsb else 1
-            ports.extend(f"{port}_{i}" for i in range(msb, lsb + step, step))
+            bits = [f"{port}_{i}" for i in range(msb, lsb + step, step)]
+        ports.extend(bits)
+        scalar_directions.update((bit, directions[port]) for bit in bits)
 
     instances = []
     for cell, inst, pins in re.findall(r"\b(sky130_\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, re.S):
@@ -90,7 +93,7 @@ def parse(text):
         raise NetlistError(f"unparsed netlist text: {leftover.strip()[:80]!r}")
     if not instances:
         raise NetlistError("the module has no cell instances")
-    return name, ports, instances, aliases
+    return name, ports, scalar_directions, instances, aliases
 
 
 def resolve_aliases(ports, aliases):
@@ -116,6 +119,26 @@ def resolve_aliases(ports, aliases):
     return find
 
 
+def instance_nodes(number, cell, inst, connections, cell_ports, find):
+    """The nodes of one cell instance in the kit's port order, supplies on the rails."""
+    if cell not in cell_ports:
+        raise NetlistError(f"cell {cell} is not in the kit library")
+    nodes = []
+    for pin in cell_ports[cell]:
+        if pin in SUPPLY:
+            nodes.append(SUPPLY[pin])
+        elif connections.get(pin):
+            nodes.append(find(connections[pin]))
+        elif pin in connections or pin in ("HI", "LO"):
+            nodes.append(f"open_{number}_{pin}")
+        else:
+            raise NetlistError(f"{inst} ({cell}) leaves pin {pin} unconnected")
+    unknown = set(connections) - set(cell_ports[cell])
+    if unknown:
+        raise NetlistError(f"{inst} ({cell}) has pins the kit cell lacks: {sorted(unknown)}")
+    return nodes
+
+
 def write_spice(name, ports, instances, aliases, cell_ports):
     find = resolve_aliases(ports, aliases)
     lines = [
@@ -123,21 +146,7 @@ def write_spice(name, ports, instances, aliases, cell_ports):
         f".subckt {name} {' '.join(ports)} VDD VSS",
     ]
     for number, (cell, inst, connections) in enumerate(instances):
-        if cell not in cell_ports:
-            raise NetlistError(f"cell {cell} is not in the kit library")
-        nodes = []
-        for pin in cell_ports[cell]:
-            if pin in SUPPLY:
-                nodes.append(SUPPLY[pin])
-            elif connections.get(pin):
-                nodes.append(find(connections[pin]))
-            elif pin in connections or pin in ("HI", "LO"):
-                nodes.append(f"open_{number}_{pin}")
-            else:
-                raise NetlistError(f"{inst} ({cell}) leaves pin {pin} unconnected")
-        unknown = set(connections) - set(cell_ports[cell])
-        if unknown:
-            raise NetlistError(f"{inst} ({cell}) has pins the kit cell lacks: {sorted(unknown)}")
+        nodes = instance_nodes(number, cell, inst, connections, cell_ports, find)
         lines.append(f"X{number} {' '.join(nodes)} {PREFIX}{cell.removeprefix(KIT_PREFIX)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -152,7 +161,7 @@ def main(argv):
     try:
         cell_ports = kit_ports(os.path.join(pdk_root, KIT_SPICE))
         with open(argv[1]) as handle:
-            name, ports, instances, aliases = parse(handle.read())
+            name, ports, _, instances, aliases = parse(handle.read())
         text = write_spice(name, ports, instances, aliases, cell_ports)
     except (OSError, NetlistError) as error:
         sys.exit(f"netlist: {error}")
