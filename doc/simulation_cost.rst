@@ -201,7 +201,8 @@ the sources of commit ac5b443. Conversions 5 to 8, 9 to 12 and 13 to 16 each ran
 their own four delays, started from reset, on the sources of commit a8ab85a (the circuits of
 ac5b443), about 40 CPU-minutes each. Those twelve conversions therefore follow a reset or
 their own deck's previous sample, not the full deck's history. The sign-off columns are the
-clean-clone run of commit fc69fd5 (the same circuits).
+clean-clone run of commit fc69fd5 (the same circuits). Every run here is schematic, with the
+array extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -385,8 +386,8 @@ CLKC without the bridges. Each input carries the Liberty capacitance of the pins
 The model draws no supply current.
 
 On the speed deck at tt of the clean-clone run of commit fc69fd5 (plain ngspice with
-``rusage``, with three to six other runs on the machine), its tdc_ctrl subcircuit swapped
-for the model:
+``rusage``, with three to six other runs on the machine; schematic, with the array
+extracted), its tdc_ctrl subcircuit swapped for the model:
 
 .. list-table::
    :header-rows: 1
