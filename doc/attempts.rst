@@ -349,6 +349,11 @@ fault, the frontend bench about 5 at each corner, and the flow about 4.
    more time points, and the model draws no supply current, so the power row would still need
    a transistor run. Over CI it would come to about 265 CPU-minutes (the simulation cost note,
    the controller as an event-driven model). It is not used.
+7. The integration method and the truncation tolerance with the windows in place, on the
+   speed deck at slow of commit 6a30807: gear integration took 19% more Newton iterations
+   (27,786 against 23,274, with 882 rejected time points against 241), ``trtol=10`` 4.5%
+   fewer, and both together 9% more, all with the same codes (the simulation cost note,
+   simulator options). Neither is used.
 
 The row is out of reach with this specification and these benches. Device evaluation is
 three quarters of the analysis time and scales with the transistor count, the step is set by

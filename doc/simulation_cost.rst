@@ -83,6 +83,40 @@ Looser tolerances break the conversion outright, so they are not used. ``bypass`
 threshold depended on history in the comparator (C3 in the design review). Times in this
 table carry about 15% of noise from other runs on the machine.
 
+With the sampling windows we tried the integration method and the truncation tolerance once
+more, on the speed deck at slow of the clean-clone run of commit 6a30807 (plain ngspice with
+the sign-off command's start-up file and ``rusage``, five runs side by side; schematic, with
+the array extracted). The iteration counts do not depend on the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options added to ``klu`` (speed deck, slow)
+     - Newton iterations
+     - Time points (rejected)
+     - Held at +2, -2, +900 ps (codes)
+   * - none, as signed off
+     - 23,274
+     - 6,093 (241)
+     - +0.08, -0.34, +70.83
+   * - ``method=gear``
+     - 27,786
+     - 7,495 (882)
+     - +0.07, -0.42, +70.74
+   * - ``trtol=10``
+     - 22,234
+     - 5,830 (109)
+     - +0.06, -0.34, +70.87
+   * - ``method=gear trtol=10``
+     - 25,429
+     - 6,832 (599)
+     - +0.09, -0.41, +70.69
+
+Every run reads codes 128, 127 and 198. Gear integration rejects more than three times as
+many time points as the trapezoidal rule here and costs a fifth more, and ``trtol=10``
+saves 4.5%, less than the spread of CPU time between two clean-clone runs of the same
+commit (512 and 573 CPU-minutes). Neither is used.
+
 Maximum step
 ------------
 
