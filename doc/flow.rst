@@ -44,6 +44,44 @@ smaller than the 0.30 to 0.46 ns that the comparator bench reads (schematic, run
 one cell period. RST_N and RANGE come from the system's own clock and get only a bound on
 their spread into the registers.
 
+Code latches
+------------
+
+Each code latch closes on the step bit that its own VALID edge sets, so its hold check is
+the time OUTP stays put after that edge. The comparator holds OUTP until CLKC falls. After
+decisions 1 to 7 that is when DLY drops CLKC, a delay-cell period after VALID, and the
+minimum input delay on OUTP is that period at fast (2.68 ns). After the eighth decision
+step[8] drops CLKC at once, so OUTP falls much sooner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUTP falls after
+     - fast
+     - slow
+   * - VALID, decisions 1 to 7
+     - 2.998 ns
+     - 3.806 ns
+   * - VALID, decision 8
+     - 0.665 ns
+     - 1.320 ns
+   * - CLKC at the comparator, any decision
+     - 0.183 ns
+     - 0.339 ns
+
+These are the shortest of the decisions that read 1 in the fine, coarse and speed benches
+(fine alone at slow), schematic, in the clean-clone run of commit 6a30807, read from the
+benches' traces by ``tools/outp_hold.py``. A fixed input delay against VALID can't serve
+the eighth latch at both corners. With 0.665 ns the check fails at slow, where the latch
+closes about 1.3 ns after VALID on the routed block, and 1.320 ns would be optimistic at
+fast. We
+therefore time that latch from its own closing edge: OUTP gets a second minimum input
+delay of 0.18 ns against the latch-enable clock, which carries the corner through the
+step register, and the gate and buffer from step[8] to CLKC only add to it. Each latch
+keeps exactly one hold check from OUTP, a cell period after VALID for the first seven and
+0.18 ns after its own closing edge for the eighth, and the SDC stops with an error if it
+can't find the eighth latch (``code[0]$_DLATCH_N_``) or the other seven.
+
 A second edge can meet the time-out at any instant. The time-out flop then takes either
 the lone edge or the sample, and both read with the right sign, so UP, DN and SAMPLED have
 no timing check into that flop. A code latch that is still open when OUTP settles shows

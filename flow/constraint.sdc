@@ -24,16 +24,6 @@ create_clock -name timeout -period $sample -waveform [list 0 $end_d] [get_ports 
 create_clock -name enda -period $sample -waveform [list $end_a [expr {$end_d + $cell_slow}]] [get_ports enda]
 create_clock -name endd -period $sample -waveform [list $end_d [expr {$end_d + 3 * $cell_slow}]] [get_ports endd]
 
-# The code latches close on the rising step bit that the same VALID edge sets. We put a
-# clock on their enables so that OpenSTA times OUTP into them, and add it only once the
-# tree is built. Added earlier, it makes TritonCTS buffer the step nets as clock nets,
-# and repair_timing then aborts on an assertion in OpenSTA.
-if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set enables [get_pins -of_objects [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlxtn*"] \
-    -filter "name == GATE_N"]
-  create_generated_clock -name decision -source [get_ports valid] -divide_by 1 \
-    -add -master_clock valid $enables
-}
 
 # A time-out that starts a lone-edge conversion clocks start_toggle and timed_out on one
 # edge, so their hold check stays. In a sampled conversion it comes three cell periods
@@ -55,9 +45,48 @@ set_false_path -hold -from [get_clocks {sampled timeout}] -to [get_clocks valid]
 # comparator and delay-cell inputs
 # OUTP settles 300 ps (fast) to 460 ps (slow) ahead of VALID in the comparator bench
 # (schematic, valid_after_output_ps, run on commit 5d6094d). We take 170 ps to cover the
-# wires, and OUTP holds until the comparator resets a cell period after VALID.
+# wires. After decisions 1 to 7 OUTP holds until DLY drops CLKC, a cell period after VALID.
 set_input_delay -max [expr {$decision - 0.17}] -clock valid [get_ports outp]
 set_input_delay -min $cell_fast -clock valid [get_ports outp]
+
+# last decision
+# The eighth decision drops CLKC through step[8], the enable that closes its own latch, so
+# OUTP falls 0.665 ns after VALID at fast and 1.320 ns at slow instead of a cell period later.
+# We time that latch's hold from its own closing edge, which carries the corner. OUTP falls
+# at least 0.18 ns after CLKC at the comparator (fine, coarse and speed benches at fast,
+# schematic, clean-clone run of commit 6a30807, read by tools/outp_hold.py), and the gate
+# and buffer from step[8] to CLKC only add to that.
+set reset_to_outp 0.18
+
+set last_latch [get_cells {code[0]$_DLATCH_N_}]
+if {[llength $last_latch] != 1} {
+  error "no code latch of the eighth decision (code\[0\])"
+}
+set last_input [get_pins -of_objects $last_latch -filter "name == D"]
+set earlier_inputs {}
+foreach latch [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlxtn*"] {
+  if {[get_full_name $latch] ne [get_full_name $last_latch]} {
+    lappend earlier_inputs [get_pins -of_objects $latch -filter "name == D"]
+  }
+}
+if {[llength $earlier_inputs] != 7} {
+  error "expected seven earlier code latches, found [llength $earlier_inputs]"
+}
+
+# The code latches close on the rising step bit that the same VALID edge sets. We put a
+# clock on their enables so that OpenSTA times OUTP into them, and add it only once the
+# tree is built. Added earlier, it makes TritonCTS buffer the step nets as clock nets,
+# and repair_timing then aborts on an assertion in OpenSTA.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set enables [get_pins -of_objects [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlxtn*"] \
+    -filter "name == GATE_N"]
+  create_generated_clock -name decision -source [get_ports valid] -divide_by 1 \
+    -add -master_clock valid $enables
+
+  set_input_delay -min $reset_to_outp -clock decision -add_delay [get_ports outp]
+  set_false_path -hold -from [get_clocks valid] -to $last_input
+  set_false_path -hold -from [get_clocks decision] -to $earlier_inputs
+}
 set_input_delay -max $cell_slow -clock valid [get_ports dly]
 set_input_delay -min $cell_fast -clock valid [get_ports dly]
 set_input_delay -max 0.5 -clock timeout [get_ports {up down}]

@@ -99,7 +99,9 @@ module tdc_ctrl (
 
   // Each code bit is a latch that follows OUTP until its own decision sets step[k], and
   // holds from then until busy falls. OUTP leads VALID and stays until the comparator
-  // resets a delay-cell period later, so the latch closes on a settled decision.
+  // resets, a delay-cell period later, so the latch closes on a settled decision. After the
+  // eighth decision step[8] itself drops CLKC, so that latch has only the gates from step[8]
+  // to CLKC and the comparator's reset as its hold margin.
   for (genvar k = 1; k <= 8; k++) begin : decision
     always_latch
       if (!step[k]) code[8-k] = outp;
