@@ -100,6 +100,14 @@ corners otherwise.
 Flow settings that differ from the stock ones
 ---------------------------------------------
 
+- ``SYNTH_HDL_FRONTEND = slang``. The native frontend warns of every latch, even one
+  written with ``always_latch``, and ``make rtl`` reads the RTL with read_slang as well.
+- ``SYNTH_CANONICALIZE_TCL = flow/async_load.tcl``. The range register is written as a
+  flip-flop with an asynchronous load of RANGE, which Yosys's dfflibmap leaves unmapped
+  (``$_ALDFF_PN_``), so the hook turns it into a flip-flop with set and reset first, the
+  same sky130_fd_sc_hd__dfbbp_1 as before. The older form with two asynchronous loads is
+  refused by read_slang and drew a warning from the native frontend.
+
 - ``CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay``. With the
   default arguments TritonCTS split ENDD into a register tree and a two-sink tree that it
   took for macros, balanced them with 365 delay buffers, and detailed placement then

@@ -6,6 +6,11 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/tdc_ctrl.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# synthesis
+# read_slang takes always_latch as intended, where the native frontend warns of every latch.
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_CANONICALIZE_TCL = $(PROJECT_ROOT)/flow/async_load.tcl
+
 # The period that ABC reads from the SDC is an expression there, so give it here (one decision).
 export ABC_CLOCK_PERIOD_IN_PS = 7692
 

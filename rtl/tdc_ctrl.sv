@@ -137,17 +137,12 @@ module tdc_ctrl (
 
   // range register
   // RST_N low loads RANGE asynchronously, so the range is defined while the converter is
-  // held in reset, and ENDD loads it again at the end of the release.
-  logic load_one_n;
-  logic load_zero_n;
-
-  assign load_one_n  = rst_n | ~range_in;
-  assign load_zero_n = rst_n |  range_in;
-
-  always_ff @(posedge endd or negedge load_zero_n or negedge load_one_n)
-    if (!load_zero_n)     range_q <= 1'b0;
-    else if (!load_one_n) range_q <= 1'b1;
-    else                  range_q <= range_in;
+  // held in reset, and ENDD loads it again at the end of the release. Synthesis makes a
+  // flip-flop with set and reset of it (dfbbp), which follows RANGE all through a reset,
+  // where this description takes RANGE only at the fall of RST_N.
+  always_ff @(posedge endd or negedge rst_n)
+    if (!rst_n) range_q <= range_in;
+    else        range_q <= range_in;
 
   assign done = have_result & ~busy;
 

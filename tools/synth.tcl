@@ -6,10 +6,13 @@ set out build/rtl
 file mkdir $out
 
 read_liberty -lib $lib
-# The native frontend, because read_slang refuses a register with two asynchronous loads
-# (the range register's set and reset).
-read_verilog -sv rtl/tdc_ctrl.sv
+# read_slang, because the native frontend warns of every latch, always_latch or not.
+read_slang rtl/tdc_ctrl.sv
 synth -top tdc_ctrl -flatten
+
+# dfflibmap leaves a flip-flop with an asynchronous load unmapped, so the range register
+# becomes one with set and reset (dfbbp) first.
+dfflegalize -cell {$_DFFSR_PNN_} 01 {t:$_ALDFF_*}
 
 # Low-power isolation cells carry an extra supply pin, so keep them out of the mapping.
 dfflibmap -liberty $lib -dont_use *lpflow*

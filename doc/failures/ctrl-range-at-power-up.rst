@@ -11,5 +11,5 @@ of the coarse bench at fast).
 
 Fix: RST_N low now loads RANGE into the register asynchronously (a flip-flop with set and
 reset, sky130_fd_sc_hd__dfbbp_1), and ENDD still loads it at the end of every conversion.
-Synthesis uses Yosys's native Verilog frontend for this, because read_slang does not accept
-a register with two asynchronous loads.
+The register is now written with one asynchronous load of RANGE, which read_slang accepts,
+and synthesis turns it into the same flip-flop with set and reset.
