@@ -40,6 +40,9 @@ check-generated:
 # whole converter at tt, 16 delays per range
 # The codes are printed even when a row is missed, and the exit status still says so.
 typ: setup rtl gds
+	@echo "make typ: fine and coarse benches at tt, the whole converter as transistors with 16"
+	@echo "conversions each, side by side. A run takes 25 to 31 CPU-minutes, so expect about half"
+	@echo "an hour with nothing printed until both have finished."
 	signoff sim signoff/tdc.toml fine coarse --corner tt --samples 0 --out build/typ; \
 	status=$$?; cat build/typ/spec/fine/tt/post.log build/typ/spec/coarse/tt/post.log; exit $$status
 
