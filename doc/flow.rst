@@ -82,6 +82,14 @@ keeps exactly one hold check from OUTP, a cell period after VALID for the first 
 0.18 ns after its own closing edge for the eighth, and the SDC stops with an error if it
 can't find the eighth latch (``code[0]$_DLATCH_N_``) or the other seven.
 
+With these constraints ``make flow`` on commit 8db7008 reads 0.35 ns of hold slack on the
+eighth latch at fast and 0.78 ns at slow, against 2.37 and 1.94 ns at the earliest for the
+other seven. The worst slacks of the block are 0.232 ns of setup at slow (timed_out to a
+bottom-plate output) and 0.254 ns of hold at fast (into the step register).
+
+RANGE is taken on ENDD with no clock of its own, so the constraints only bound its spread.
+The datasheet gives the time it must settle before ENDD and DONE, from the routed block.
+
 A second edge can meet the time-out at any instant. The time-out flop then takes either
 the lone edge or the sample, and both read with the right sign, so UP, DN and SAMPLED have
 no timing check into that flop. A code latch that is still open when OUTP settles shows

@@ -12,10 +12,25 @@ reference: spread in R or C only changes its gain. RANGE selects ±1 ns (7.8125 
 
 The earlier edge connects its plate to VREF and the later edge the other one, and the PFD
 opens both about t_rst later. The SAR then takes eight decisions spaced by a delay cell,
-loads DOUT, OVR and RNG, raises DONE, resets the top plates for two delay-cell periods and
-rises ARM. The next sample may come once ARM is high, which is at most 74 ns after the
-later edge (slow corner), so 10 MS/s leaves a quarter of the period spare. RANGE is
-registered at the end of each conversion and applies from the next sample.
+loads DOUT, OVR and RNG, resets the top plates for two delay-cell periods, and then raises
+DONE and ARM together. The next sample may come once ARM is high, which is at most 74 ns
+after the later edge (slow corner), so 10 MS/s leaves a quarter of the period spare. RANGE
+is registered at the end of each conversion and applies from the next sample.
+
+RANGE has no clock of its own. It is taken by the internal edge that ends the conversion
+(ENDD), the same edge that raises DONE and ARM, so it must settle before DONE can tell the
+system that the conversion is over. At the controller's pins RANGE must be steady 0.68 ns
+before ENDD at slow and 0.13 ns at fast, and until ENDD has arrived. DONE follows ENDD by
+2.63 ns at slow and 0.89 ns at fast at the earliest, so RANGE must settle at least 3.3 ns
+before DONE rises at slow (1.0 ns at fast). A change inside that window may apply to the
+next sample or the one after it, and a later change applies to the one after it. We
+therefore change RANGE right after a rising DONE, count the new range from the second sample
+on, and read RNG for the range of each result. These figures are OpenSTA on the routed block
+of `make flow` on commit 8db7008 with a 5% derate (ss at 1.60 V and -40 C, ff at
+1.95 V and 100 C), RANGE as an input against ENDD at the controller's pin. The routed block
+has an input buffer on RANGE that the synthesised cells in the decks do not have, so the
+decks need less. While RST_N is low the register follows RANGE, and the release loads it
+again before ARM rises.
 
 A lone edge is closed by a time-out three delay-cell periods after it (at least 6 ns), and
 reads 255 (lone START) or 0 (lone STOP) with OVR. A second edge that arrives just before
@@ -140,9 +155,10 @@ parameters of the clean-clone run of commit fc69fd5 at each corner. Both are mod
 
 ## Controller
 
-The logic bench, violations and slacks come from the same clean-clone run of commit fc69fd5.
-The cell count and the routed area come from the run of commit 2ddd225, before commit 28bcb31
-changed the time-out logic, and were not read again.
+The logic bench and violations come from the same clean-clone run of commit fc69fd5, and the
+slacks from `make flow` on commit 8db7008, with the eighth code latch timed from its own
+closing edge (`doc/flow.rst`). The cell count and the routed area come from the run of
+commit 2ddd225, before commit 28bcb31 changed the time-out logic, and were not read again.
 
 | Parameter | Value | Source |
 |---|---|---|
@@ -150,8 +166,8 @@ changed the time-out logic, and were not read again.
 | Failures of the logic bench | 0 of about 133,000 checks a pass, RTL and synthesised cells | logic bench |
 | Routed area | 2,111 um2 at 57% utilisation | stock OpenROAD flow |
 | Routed DRC and antenna violations | 0 | stock OpenROAD flow |
-| Worst setup slack, 5% derate | 0.194 ns (ss, 1.60 V, -40 C) | stock OpenROAD flow, OpenSTA on the routed block |
-| Worst hold slack, 5% derate | 0.250 ns (ff, 1.95 V, 100 C) | stock OpenROAD flow, OpenSTA on the routed block |
+| Worst setup slack, 5% derate | 0.232 ns (ss, 1.60 V, -40 C) | stock OpenROAD flow, OpenSTA on the routed block |
+| Worst hold slack, 5% derate | 0.254 ns (ff, 1.95 V, 100 C) | stock OpenROAD flow, OpenSTA on the routed block |
 
 The flow's constraints and the traps met on the way are in `doc/flow.rst`. The routed block
 is not part of the converter's layout.
