@@ -99,7 +99,9 @@ module tdc_ctrl (
 
   // Each code bit is a latch that follows OUTP until its own decision sets step[k], and
   // holds from then until busy falls. OUTP leads VALID and stays until the comparator
-  // resets a delay-cell period later, so the latch closes on a settled decision.
+  // resets, a delay-cell period later, so the latch closes on a settled decision. After the
+  // eighth decision step[8] itself drops CLKC, so that latch has only the gates from step[8]
+  // to CLKC and the comparator's reset as its hold margin.
   for (genvar k = 1; k <= 8; k++) begin : decision
     always_latch
       if (!step[k]) code[8-k] = outp;
@@ -135,17 +137,12 @@ module tdc_ctrl (
 
   // range register
   // RST_N low loads RANGE asynchronously, so the range is defined while the converter is
-  // held in reset, and ENDD loads it again at the end of the release.
-  logic load_one_n;
-  logic load_zero_n;
-
-  assign load_one_n  = rst_n | ~range_in;
-  assign load_zero_n = rst_n |  range_in;
-
-  always_ff @(posedge endd or negedge load_zero_n or negedge load_one_n)
-    if (!load_zero_n)     range_q <= 1'b0;
-    else if (!load_one_n) range_q <= 1'b1;
-    else                  range_q <= range_in;
+  // held in reset, and ENDD loads it again at the end of the release. Synthesis makes a
+  // flip-flop with set and reset of it (dfbbp), which follows RANGE all through a reset,
+  // where this description takes RANGE only at the fall of RST_N.
+  always_ff @(posedge endd or negedge rst_n)
+    if (!rst_n) range_q <= range_in;
+    else        range_q <= range_in;
 
   assign done = have_result & ~busy;
 
