@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
 CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow model dnl agree cosim clean
+.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow range-timing model dnl agree cosim clean
 
 all: rtl
 
@@ -79,6 +79,12 @@ logic: build/rtl/tdc_ctrl.v
 # stock OpenROAD flow of the controller, slow and fast corners, in build/flow
 flow:
 	$(PYTHON) tools/flow.py
+
+# RANGE's window at ENDD and DONE after ENDD on the routed block, for the datasheet
+range-timing:
+	@test -f build/flow/orfs/results/sky130hd/tdc_ctrl/base/6_final.odb || { echo "run make flow first"; exit 1; }
+	CORNER=slow openroad -exit flow/range_timing.tcl
+	CORNER=fast openroad -exit flow/range_timing.tcl
 
 # the model on block runs at CORNER: make model RANGE=coarse CORNER=slow
 # The block runs are the model bench's own, and their parameters are kept per corner.

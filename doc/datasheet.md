@@ -26,7 +26,7 @@ before DONE rises at slow (1.0 ns at fast). A change inside that window may appl
 next sample or the one after it, and a later change applies to the one after it. We
 therefore change RANGE right after a rising DONE, count the new range from the second sample
 on, and read RNG for the range of each result. These figures are OpenSTA on the routed block
-of `make flow` on commit 8db7008 with a 5% derate (ss at 1.60 V and -40 C, ff at
+of `make flow` on commit 8db7008, read by `make range-timing` with a 5% derate (ss at 1.60 V and -40 C, ff at
 1.95 V and 100 C), RANGE as an input against ENDD at the controller's pin. The routed block
 has an input buffer on RANGE that the synthesised cells in the decks do not have, so the
 decks need less. While RST_N is low the register follows RANGE, and the release loads it
