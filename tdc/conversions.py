@@ -242,6 +242,27 @@ def dac_lsb(steps):
     return lsb
 
 
+def step_errors(steps, lsb):
+    """Worst error of each DAC step over the complete conversions, in codes: how far the
+    plate difference moved by the next comparator clock beyond (positive) or short of
+    (negative) the step's units. A step that has not settled by then reads short."""
+    worst = [0.0] * len(UNITS)
+    seen = False
+    for step in steps:
+        if not complete(step):
+            continue
+        seen = True
+        differences, bits = step
+        for k, units in enumerate(UNITS):
+            sign = 1 if bits[k] else -1
+            error = -sign * (differences[k + 1] - differences[k]) / lsb - units
+            if abs(error) > abs(worst[k]):
+                worst[k] = float(error)
+    if not seen:
+        raise TraceError("no complete conversion to take the DAC steps from")
+    return worst
+
+
 def expected_code(held_codes):
     """The code of an exact SAR for a held difference in codes: 128 + floor, within 0 to 255."""
     return min(max(128 + math.floor(held_codes), 0), 255)
@@ -376,6 +397,7 @@ def main(bench_name, run_dir):
         raise SystemExit(f"{bench_name}: {error}")
     try:
         held, lsb = held_differences(trace, results)
+        settling = step_errors(conversion_steps(trace, results), lsb)
         mismatches = dout_mismatches(trace, results, bench)
         residue = plate_residue(trace, bench)
     except TraceError as error:
@@ -397,6 +419,8 @@ def main(bench_name, run_dir):
     print(f"conversion_errors = {conversion_errors([r[1] for r in results], held)}")
     print(f"dout_mismatch = {mismatches}")
     print(f"residue_mv = {residue * 1e3:.3f}")
+    print("DAC step errors, bit 6 to bit 0 (codes): " + " ".join(f"{error:+.3f}" for error in settling))
+    print(f"settle_codes = {max(abs(error) for error in settling):.3f}")
 
     if bench.ramp:
         print(f"bad_codes = {bad_codes(periods, delays)}")

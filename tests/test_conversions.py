@@ -281,10 +281,12 @@ def test_dout_mismatch_needs_valid_and_outp():
         conversions.dout_mismatches(trace, results_of(bench, [5]), bench)
 
 
-def sar_trace(bench, held, lsb, step=10e-12):
+def sar_trace(bench, held, lsb, step=10e-12, short=None):
     """A trace on a 10 ps grid in which an exact SAR converts each held difference (V): the
     comparator clock rises 1 ns before each VALID, and after decision k the lower side's
-    plates rise by UNITS[k] steps of lsb."""
+    plates rise by UNITS[k] steps of lsb. short maps (conversion, k) to codes that step k
+    falls short by, as an unsettled DAC would."""
+    short = short or {}
     time = np.arange(0.0, bench.stop_time, step)
     trace = {name: np.zeros_like(time) for name in
              ("xtdc.topp", "xtdc.topn", "xtdc.valid", "xtdc.outp", "xtdc.clkc", "done")}
@@ -307,7 +309,8 @@ def sar_trace(bench, held, lsb, step=10e-12):
             trace["xtdc.outp"][(time >= rise - 0.3e-9) & (time < rise + 2e-9)] = 1.8 * bit
             trace["xtdc.valid"][(time >= rise) & (time < rise + 2e-9)] = 1.8
             if k < 7:
-                difference -= (1 if bit else -1) * conversions.UNITS[k] * lsb
+                units = conversions.UNITS[k] - short.get((index, k), 0.0)
+                difference -= (1 if bit else -1) * units * lsb
         codes.append(word)
     return trace, codes
 
@@ -412,3 +415,38 @@ def test_held_difference_needs_arm():
     del trace["xtdc.arm"]
     with pytest.raises(conversions.TraceError):
         conversions.held_differences(trace, results_of(bench, codes))
+
+
+def test_step_errors_of_an_exact_sar_are_zero():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(d) for d in (0.1e-9, -0.2e-9)])
+    trace, codes = sar_trace(bench, [37.4 * 4e-3, -12.6 * 4e-3], 4e-3)
+    results = results_of(bench, codes)
+    errors = conversions.step_errors(conversions.conversion_steps(trace, results), 4e-3)
+    assert errors == pytest.approx([0.0] * 7, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.1), (0.1, 0.3)])
+def test_step_errors_pick_the_worst_short_step_in_either_order(order):
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(d) for d in (0.1e-9, -0.2e-9)])
+    # the one-unit step short by 0.3 code in one conversion and 0.1 in the other
+    short = {(0, 6): order[0], (1, 6): order[1]}
+    trace, codes = sar_trace(bench, [37.4 * 4e-3, -12.6 * 4e-3], 4e-3, short=short)
+    results = results_of(bench, codes)
+    steps = conversions.conversion_steps(trace, results)
+    errors = conversions.step_errors(steps, 4e-3)
+    assert errors[6] == pytest.approx(-0.3, abs=1e-6)
+    assert errors[:6] == pytest.approx([0.0] * 6, abs=1e-6)
+
+
+def test_step_errors_read_a_long_step_as_positive_on_either_side():
+    bench = stimulus.Bench("t", "fine", [stimulus.sample(0.1e-9)])
+    for held in (37.4, -12.6):
+        trace, codes = sar_trace(bench, [held * 4e-3], 4e-3, short={(0, 5): -0.25})
+        steps = conversions.conversion_steps(trace, results_of(bench, codes))
+        errors = conversions.step_errors(steps, 4e-3)
+        assert errors[5] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_step_errors_need_a_complete_conversion():
+    with pytest.raises(conversions.TraceError):
+        conversions.step_errors([None, None], 4e-3)
