@@ -306,6 +306,46 @@ ripple at slow
    read 171 in the runs before is not recorded here, so this is the likely cause, not a
    separated one. The row is met and has left the pending list.
 
+5. The path, with the sampling windows. In the clean-clone run of commit 6a30807 the ripple
+   bench read 169 twice among 170s at slow (samples 0 and 10, held +41.71 and +42.06 codes
+   against +42.13 to +42.32 for the rest) and 197 once among 198s at fast (sample 0). Both
+   slow samples start 0.5 ns after a rising ripple edge. A four-conversion copy of the deck at
+   slow with the ripple off held +42.17 to +42.19 codes and read 170 four times, so the first
+   sample is not special without the ripple. Copies of three conversions with a single 50 mV
+   step on VDD 0.5 ns before the second sample, on the whole converter or on one block's
+   supply alone (plain ngspice, schematic with the array extracted):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step on
+        - Held at the step (codes)
+        - Code
+        - Held once the step has settled
+      * - the whole converter
+        - +42.22
+        - 169
+        - +42.54
+      * - the PFD alone
+        - +42.17
+        - 170
+        - +42.54
+      * - the controller and its buffers alone
+        - +42.20
+        - 169
+        - +42.19
+      * - the comparator, the DAC drivers or the delay cells alone
+        - +42.16 to +42.20
+        - 170
+        - +42.18 to +42.19
+
+   The PFD's supply sets the gain (a 50 mV step raises it by 0.37 code), but slowly, through its
+   31 ns filter. The code changed where the held difference did not: the seventh decision,
+   whose residue was +0.04 code before its clock, read 0. Its DAC step had not settled (the
+   failure note on the small DAC bits), so that decision turned on the controller's timing,
+   which the supply moves. The small bits' drivers were resized, after which every step of
+   the same deck lies within 0.033 code of its units.
+
 CI time
 -------
 

@@ -8,6 +8,8 @@ the PFD keepers, gave 2 at slow and 1 to 2 at fast. At slow one code spans about
 time, so the spread corresponds to a few ps of ripple-dependent timing, or to a code
 boundary that lies close to the fixed input.
 
-Not fixed yet. The cause has not been separated between the edge path (input buffers and
-steering on the filtered supply), the delay of the switch turn-on, and the comparator's
-supply sensitivity.
+Later revisions brought the spread to 1 at slow. With the sampling windows resolved, the
+remaining path was found in the DAC rather than in the edge path: the small bits had not
+settled by the next comparator clock at slow, so their decisions followed the controller's
+supply (the failure note on the small DAC bits, and attempt 5 on the ripple row in the
+attempts note).
