@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 RTL_NETLIST := build/rtl/tdc_ctrl.spice
 CELLS := build/rtl/cells.spice
 
-.PHONY: all setup rtl gds benches check-generated typ test size sim signoff layout logic flow range-timing model dnl agree cosim clean
+.PHONY: all setup rtl gds benches check-generated typ test size area sim signoff layout logic flow range-timing model dnl agree cosim clean
 
 all: rtl
 
@@ -51,6 +51,9 @@ test: setup rtl check-generated
 
 size:
 	$(PYTHON) tools/size.py
+
+area: rtl gds
+	$(PYTHON) tools/area.py
 
 # one bench at one corner: make sim BENCH=dac CORNER=slow
 sim: setup rtl gds
