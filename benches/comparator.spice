@@ -50,7 +50,7 @@ XCN topn 0 sky130_fd_pr__cap_mim_m3_1 W=36.6 L=36.6
 vprobe inp topp dc 0 ac 1
 vprobn inn topn dc 0
 
-XDUT inp inn clkc outp outn valid vddcomp 0 tdc_comp
+XDUT inp inn clkc vddcomp outp outn valid vddcomp 0 tdc_comp
 
 * integration-phase hold for the .noise bias point
 * These resistors are 1 TOhm in the transient and 1 mOhm in the noise analysis, where they hold

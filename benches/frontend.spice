@@ -79,7 +79,7 @@ XRCSW vrefd up dn range_q rsttop topp topn vddf 0 tdc_rcsw
 XARRAY topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 tdc_carray
 XDRV dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefd vddd 0 tdc_dacdrv
-XCOMP topp topn clkc outp outn valid vddd 0 tdc_comp
+XCOMP topp topn clkc vddd outp outn valid vddd 0 tdc_comp
 
 * next stages of PH, SAMPLED and the comparator outputs, one gate each
 XLPH ph 0 0 vddd vddd ph_load sky130_fd_sc_hd__inv_1

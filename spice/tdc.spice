@@ -13,7 +13,7 @@ XDACDRV RP6 RP5 RP4 RP3 RP2 RP1 RP0 RN6 RN5 RN4 RN3 RN2 RN1 RN0
 + BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VREF VDD VSS tdc_dacdrv
 
 * comparator and decision spacing
-XCOMP TOPP TOPN CLKC OUTP OUTN VALID VDD VSS tdc_comp
+XCOMP TOPP TOPN CLKC RST_N OUTP OUTN VALID VDD VSS tdc_comp
 XDCLK VALID DLY VDD VSS tdc_dcell
 
 * lone-edge time-out, three periods from PH
@@ -69,6 +69,7 @@ CWARM ARM VSS 10f
 CWRSTTOP RSTTOP VSS 15f  $ controller to the three reset switches
 CWRANGEQ RANGE_Q VSS 10f
 CWCLKC CLKC VSS 10f
+CWRSTN RST_N VSS 10f  $ pin to the comparator's well switch, 100 um
 CWVALID VALID VSS 10f
 CWOUTP OUTP VSS 5f
 CWDLY DLY VSS 5f

@@ -1,6 +1,6 @@
 * tdc_comp: PMOS-input StrongARM comparator with output buffers and VALID
 
-.subckt tdc_comp INP INN CLKC OUTP OUTN VALID VDD VSS
+.subckt tdc_comp INP INN CLKC RST_N OUTP OUTN VALID VDD VSS
 
 * clock inverter, low during evaluation
 XMCP clkb CLKC VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -24,13 +24,21 @@ XMT tail clkb tailtop VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=
 XMIP dp INP tail well sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
 XMIN dn INN tail well sky130_fd_pr__pfet_01v8_lvt W=66 L=1 ad=19.14 as=19.14 pd=132.58 ps=132.58
 
-* filtered n-well of the pair, about 95 kohm and 5.7 pF (tau near 0.5 us)
+* filtered n-well of the pair, about 100 kohm and 5.7 pF (tau near 0.57 us)
 * With the well on VDD, the pair's gate-to-body capacitance coupled 3.4% of every supply step
-* into the floating plates, 1.7 mV for 50 mV of ripple. The well keeps its DC level.
-XRW VDD well VSS sky130_fd_pr__res_high_po_0p69 l=200
+* into the floating plates, 1.7 mV for 50 mV of ripple. The well keeps its DC level. The
+* resistor is 210 um rather than 200 um to make up for the junction of the well tie below.
+XRW VDD well VSS sky130_fd_pr__res_high_po_0p69 l=210
 XCW1 well VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCW2 well VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCW3 well VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* well tie while RST_N is low
+* The filter alone left the well 1.2 V below VDD for microseconds after a fast VDD ramp, with
+* the tail junction forward biased in the first conversions. This switch holds the well on
+* VDD through power-up and reset (63% in 6 ns from 0 V at ss), and is off
+* (gate on VDD) while the converter runs, so the filter still keeps ripple off the plates.
+XMWT well RST_N VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cross-coupled latch
 * The latch PMOS threshold reaches the input divided by about 6 at 0.3 V and by 5 at 0.1 V,

@@ -52,7 +52,7 @@ def run_deck(tmp, name, edits, netlist=ROOT / "spice" / "tdc_comp.spice"):
 def runs(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("comp")
     probe = "vprobe inp topp dc 0 ac 1"
-    duts = "XDUT inp inn clkc outp outn valid vddcomp 0 tdc_comp"
+    duts = "XDUT inp inn clkc vddcomp outp outn valid vddcomp 0 tdc_comp"
     cases = {
         # 3 mV in series with INP, so the plates balance at -3 mV
         "shifted": [(probe, "vprobe inp topp dc 3m ac 1")],
@@ -60,7 +60,7 @@ def runs(tmp_path_factory):
         "leak_p": [(duts, duts + "\n" + leak("ileakp", "topp", RISING_NA))],
         "leak_n": [(duts, duts + "\n" + leak("ileakn", "topn", RISING_NA[::-1]))],
         # CLKC held low: no decision is ever made
-        "no_clock": [(duts, "XDUT inp inn 0 outp outn valid vddcomp 0 tdc_comp")],
+        "no_clock": [(duts, "XDUT inp inn 0 vddcomp outp outn valid vddcomp 0 tdc_comp")],
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(run_deck, tmp, name, edits) for name, edits in cases.items()}
