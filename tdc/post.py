@@ -10,6 +10,7 @@ BENCHES = {
     "speed": "tdc.conversions",
     "edges": "tdc.conversions",
     "dac": "tdc.dac",
+    "powerup": "tdc.powerup",
 }
 
 

@@ -119,3 +119,98 @@ BENCHES = {
     "speed": Bench("speed", "fine", [sample(d, ("timed",)) for d in (2e-12, -2e-12, 0.9e-9)]),
     "edges": Bench("edges", "fine", edges_cases()),
 }
+
+
+# Power-up bench. VDD and VREF ramp from 0 V through the package, RST_N is held low for
+# POWERUP_RESET after VDD reaches its level, and a few conversions of one delay follow. The
+# fast ramp comes first, then settled conversions of the same delay, a power-down (RST_N low,
+# then VDD and VREF fall in POWER_DOWN), a rest at 0 V and the slow ramp. POWERUP_RESET is the
+# datasheet's RST_N time after VDD.
+POWERUP_RESET = 0.2e-6
+POWERUP_RAMPS = (10e-9, 1e-6)
+POWERUP_DELAY = 0.5e-9
+POWERUP_CONVERSIONS = 3
+SETTLED_CONVERSIONS = 2
+SETTLE_WAIT = 3e-6
+POWER_DOWN = 10e-9
+REST = 1.5e-6
+
+# first period after a RST_N release, as in the other decks (FIRST - RESET_END)
+RELEASE_TO_FIRST = FIRST - RESET_END
+
+# Outside the sampling windows a conversion runs at a 100 ps step from 1 ns before its
+# first edge to ACTIVE_TAIL after it, past ARM rising (at most 74 ns at slow), and from each
+# RST_N release to its first period. The rest of the run is left to the simulator.
+ACTIVE_LEAD = 1e-9
+ACTIVE_TAIL = 82e-9
+ACTIVE_SPACING = 100e-12
+
+
+@dataclass
+class PowerUp:
+    reset: float = POWERUP_RESET
+    ramps: tuple = POWERUP_RAMPS
+    delay: float = POWERUP_DELAY
+    conversions: int = POWERUP_CONVERSIONS
+    settled: int = SETTLED_CONVERSIONS
+
+    name = "powerup"
+    range_name = "fine"
+
+    def first_release(self):
+        return self.ramps[0] + self.reset
+
+    def settled_periods(self):
+        first = self.first_release() + SETTLE_WAIT
+        return [first + PERIOD * k for k in range(self.settled)]
+
+    def power_down_start(self):
+        return self.settled_periods()[-1] + PERIOD
+
+    def ramp_starts(self):
+        return (0.0, self.power_down_start() + 2 * POWER_DOWN + REST)
+
+    def releases(self):
+        return tuple(start + ramp + self.reset for start, ramp in zip(self.ramp_starts(), self.ramps))
+
+    def burst(self, release, count):
+        return [release + RELEASE_TO_FIRST + PERIOD * k for k in range(count)]
+
+    def periods(self):
+        """Start of every sample period with its label: the ramp's index, or 'settled'."""
+        fast, slow = self.releases()
+        out = [(t, 0) for t in self.burst(fast, self.conversions)]
+        out += [(t, "settled") for t in self.settled_periods()]
+        out += [(t, 1) for t in self.burst(slow, self.conversions)]
+        return out
+
+    @property
+    def stop_time(self):
+        return self.periods()[-1][0] + PERIOD
+
+    def edges(self):
+        """(START, STOP) rise times of each period, in absolute time."""
+        out = []
+        for start, _ in self.periods():
+            if self.delay >= 0:
+                out.append((start + OFFSET, start + OFFSET + self.delay))
+            else:
+                out.append((start + OFFSET - self.delay, start + OFFSET))
+        return out
+
+    def windows(self):
+        edges = [t for pair in self.edges() for t in pair]
+        return merged((t - WINDOW_LEAD, t + WINDOW_TAIL) for t in edges)
+
+    def active(self):
+        spans = [(min(pair) - ACTIVE_LEAD, min(pair) + ACTIVE_TAIL) for pair in self.edges()]
+        spans += [(release - ACTIVE_LEAD, release + RELEASE_TO_FIRST) for release in self.releases()]
+        return merged(spans)
+
+    def junction_windows(self):
+        """Spans over which the junctions are judged: each ramp to the end of its run, without
+        the power-down between them."""
+        return [(0.0, self.power_down_start()), (self.ramp_starts()[1], self.stop_time)]
+
+
+POWERUP = PowerUp()

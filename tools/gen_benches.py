@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from tdc import stimulus  # noqa: E402
+from tdc import junctions, stimulus  # noqa: E402
 
 TITLES = {
     "fine": "whole converter, fine range, 16 delays over +-0.95 ns at 10 MS/s",
@@ -13,7 +13,15 @@ TITLES = {
     "ripple": "whole converter, fine range, 0.5 ns fixed, 50 mV pp 23 MHz square ripple on VDD",
     "speed": "whole converter, conversion time for slow decisions",
     "edges": "whole converter, ringing, lone edges, +-30 ns and reset in a sample",
+    "powerup": "whole converter after VDD ramps from 0 V in 10 ns and in 1 us, 0.5 ns fixed",
 }
+
+# the converter's netlist, flattened for the junction check
+NETLISTS = ["spice/tdc.spice", "spice/tdc_pfd.spice", "spice/tdc_rcsw.spice", "spice/tdc_carray.spice",
+            "spice/tdc_dacdrv.spice", "spice/tdc_comp.spice", "spice/tdc_dcell.spice",
+            "build/rtl/tdc_ctrl.spice", "build/rtl/cells.spice"]
+
+TOP_INSTANCE = "XTDC VDDD 0 VREFD START STOP RANGE RST_N DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0"
 
 RECORDED = ["done", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0",
             "ovr", "rng", "start", "stop", "rst_n", "vddd", "xtdc.arm",
@@ -124,12 +132,10 @@ def deck(bench):
             "VWINDOW WINDOW 0 " + pwl(window_points(bench)),
             "RWINDOW WINDOW 0 1k",
             "",
-            "XTDC VDDD 0 VREFD START STOP RANGE RST_N DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0",
+            TOP_INSTANCE,
             "+ OVR RNG DONE tdc",
-            "",
-            "* outputs into the digital controller, one gate input each (about 2 fF, as a flip-flop D pin)"]
-    for net in ["DOUT7", "DOUT6", "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "OVR", "RNG", "DONE"]:
-        out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} tdc_hd__inv_1")
+            ""]
+    out += output_loads()
     out += ["",
             "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
             ".options klu",
@@ -155,13 +161,146 @@ def deck(bench):
     return "\n".join(out)
 
 
+def output_loads():
+    out = ["* outputs into the digital controller, one gate input each (about 2 fF, as a flip-flop D pin)"]
+    for net in ["DOUT7", "DOUT6", "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "OVR", "RNG", "DONE"]:
+        out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} tdc_hd__inv_1")
+    return out
+
+
+def spaced_points(spans, spacing):
+    times = []
+    for low, high in spans:
+        count = int(math.ceil((high - low) / spacing))
+        times += [low + k * spacing for k in range(count + 1)]
+    return times
+
+
+def breakpoint_points(powerup):
+    """Breakpoints every 100 ps where the converter is active and every 35 ps in the
+    sampling windows, closer ones than 5 ps merged."""
+    times = sorted(spaced_points(powerup.active(), stimulus.ACTIVE_SPACING)
+                   + spaced_points(powerup.windows(), stimulus.WINDOW_SPACING))
+    kept = [0.0]
+    for when in times:
+        if when - kept[-1] >= 5e-12:
+            kept.append(when)
+    return [(when, "0") for when in kept]
+
+
+def supply_points(powerup, level):
+    """A supply ramped from 0 V at each ramp start, and taken down after the settled samples."""
+    (first, second), (fast, slow) = powerup.ramp_starts(), powerup.ramps
+    down = powerup.power_down_start() + stimulus.POWER_DOWN
+    return [(0.0, "0"), (first + fast, level), (down, level), (down + stimulus.POWER_DOWN, "0"),
+            (second, "0"), (second + slow, level)]
+
+
+def junction_netlist(root):
+    texts = []
+    for name in NETLISTS:
+        path = os.path.join(root, name)
+        if not os.path.exists(path):
+            sys.exit(f"{path} is missing; run make rtl first")
+        with open(path) as handle:
+            texts.append(handle.read())
+    return texts
+
+
+def top_instance(text):
+    subckts, top = junctions.parse([text])
+    found = [instance for instance in top if instance[0] == "xtdc"]
+    if len(found) != 1:
+        raise junctions.NetlistError("the deck needs exactly one converter instance, XTDC")
+    return found[0]
+
+
+def powerup_deck(powerup, root):
+    texts = junction_netlist(root)
+    subckts, _ = junctions.parse(texts)
+    instance = top_instance(TOP_INSTANCE + "\n+ OVR RNG DONE tdc\n")
+    groups = junctions.body_groups(junctions.flatten(subckts, instance))
+    starts = [(start, stimulus.WIDTH) for start, _ in powerup.edges()]
+    stops = [(stop, stimulus.WIDTH) for _, stop in powerup.edges()]
+    start_points = [p for rise, width in starts for p in pulse_points([rise], width)[1:]]
+    stop_points = [p for rise, width in stops for p in pulse_points([rise], width)[1:]]
+    fast_release, slow_release = powerup.releases()
+    down = powerup.power_down_start()
+    reset = [(0.0, "0"), (fast_release, "0"), (fast_release + stimulus.EDGE, "{vdd}"),
+             (down, "{vdd}"), (down + stimulus.EDGE, "0"),
+             (slow_release, "0"), (slow_release + stimulus.EDGE, "{vdd}")]
+    recorded = RECORDED + ["xtdc.xcomp.well", "xtdc.vddf", "vrefd"]
+
+    out = [f"* TexDeadTimeTDC powerup bench: {TITLES['powerup']}",
+           "* Generated by tools/gen_benches.py from tdc/stimulus.py and the converter's netlist;",
+           "* edit those, not this file.",
+           "",
+           ".include $ROOT/spice/tdc.spice",
+           ".include $ROOT/build/rtl/tdc_ctrl.spice",
+           ".include $ROOT/build/rtl/cells.spice",
+           ".param vdd=1.8 vref=1.2",
+           "",
+           "* package: 0.5 ohm, 1 nH, 100 pF on the die",
+           "VSUP SUPIN 0 " + pwl(supply_points(powerup, "{vdd}")),
+           "RSUP SUPIN SUP1 0.5",
+           "LSUP SUP1 VDDD 1n",
+           "CDIE VDDD 0 100p",
+           "",
+           "* reference: 10 ohm, 1 nH, ramped with VDD so that it never leads it",
+           "VREFS REFIN 0 " + pwl(supply_points(powerup, "{vref}")),
+           "RREF REFIN REF1 10",
+           "LREF REF1 VREFD 1n",
+           "",
+           "* inputs from 50 ohm with 50 ps edges",
+           "VSTART STARTS 0 " + pwl(start_points),
+           "RSTART STARTS START 50",
+           "VSTOP STOPS 0 " + pwl(stop_points),
+           "RSTOP STOPS STOP 50",
+           "VRSTN RSTNS 0 " + pwl(reset),
+           "RRSTN RSTNS RST_N 50",
+           "VRANGE RANGES 0 0",
+           "RRANGE RANGES RANGE 50",
+           "",
+           "* simulator breakpoints only, every 100 ps while the converter is active and every",
+           "* 35 ps in each sampling window; no circuit sees it",
+           "VWINDOW WINDOW 0 " + pwl(breakpoint_points(powerup)),
+           "RWINDOW WINDOW 0 1k",
+           "",
+           TOP_INSTANCE,
+           "+ OVR RNG DONE tdc",
+           ""]
+    out += output_loads()
+    out += ["",
+            "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
+            ".options klu",
+            "",
+            ".control",
+            "set num_threads=1",
+            "* The ramps, the reset and the rest at 0 V run at up to a 2 ns step; VWINDOW holds",
+            "* the step to 100 ps from each RST_N release on and under 20 ps in the sampling windows.",
+            f"tran 50p {ns(powerup.stop_time)} 0 2n",
+            "",
+            "* worst junction forward bias of each body group, one vector a group"]
+    out += junctions.control_lines(groups)
+    vectors = [f"v({name})" for name in recorded] + [junctions.group_vector(k) for k in range(len(groups))]
+    out += ["",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata trace.txt " + " ".join(vectors),
+            ".endc",
+            ".end",
+            ""]
+    return "\n".join(out)
+
+
 def main(argv):
     check = "--check" in argv
     root = os.path.join(os.path.dirname(__file__), "..")
     stale = []
-    for name, bench in stimulus.BENCHES.items():
+    decks = {name: deck(bench) for name, bench in stimulus.BENCHES.items()}
+    decks["powerup"] = powerup_deck(stimulus.POWERUP, root)
+    for name, text in decks.items():
         path = os.path.join(root, "benches", f"{name}.spice")
-        text = deck(bench)
         if check:
             with open(path) as handle:
                 if handle.read() != text:
