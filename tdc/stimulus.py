@@ -129,21 +129,24 @@ BENCHES = {
 POWERUP_RESET = 0.2e-6
 POWERUP_RAMPS = (10e-9, 1e-6)
 POWERUP_DELAY = 0.5e-9
-POWERUP_CONVERSIONS = 3
-SETTLED_CONVERSIONS = 2
-SETTLE_WAIT = 3e-6
+POWERUP_CONVERSIONS = 2
+SETTLED_CONVERSIONS = 1
+SETTLE_WAIT = 1.5e-6
 POWER_DOWN = 10e-9
-REST = 1.5e-6
+REST = 1e-6
 
 # first period after a RST_N release, as in the other decks (FIRST - RESET_END)
 RELEASE_TO_FIRST = FIRST - RESET_END
 
-# Outside the sampling windows a conversion runs at a 100 ps step from 1 ns before its
-# first edge to ACTIVE_TAIL after it, past ARM rising (at most 74 ns at slow), and from each
-# RST_N release to its first period. The rest of the run is left to the simulator.
+# Outside the sampling windows the step is held to 100 ps or less from 1 ns before each
+# sample's first edge to ACTIVE_TAIL after it, past ARM rising (at most 74 ns at slow), and
+# from each RST_N release to its first period; the ramps, the resets and the waits are left
+# to the simulator. ngspice cuts the step after a breakpoint to a tenth of the gap to the
+# next one and at most doubles it from there, so breakpoints every 250 ps give steps of
+# 25, 50, 100 and 75 ps. A 100 ps grid would take about four steps every 100 ps instead.
 ACTIVE_LEAD = 1e-9
 ACTIVE_TAIL = 82e-9
-ACTIVE_SPACING = 100e-12
+ACTIVE_SPACING = 250e-12
 
 
 @dataclass

@@ -177,7 +177,7 @@ def spaced_points(spans, spacing):
 
 
 def breakpoint_points(powerup):
-    """Breakpoints every 100 ps where the converter is active and every 35 ps in the
+    """Breakpoints every 250 ps where the converter is active and every 35 ps in the
     sampling windows, closer ones than 5 ps merged."""
     times = sorted(spaced_points(powerup.active(), stimulus.ACTIVE_SPACING)
                    + spaced_points(powerup.windows(), stimulus.WINDOW_SPACING))
@@ -261,7 +261,7 @@ def powerup_deck(powerup, root):
            "VRANGE RANGES 0 0",
            "RRANGE RANGES RANGE 50",
            "",
-           "* simulator breakpoints only, every 100 ps while the converter is active and every",
+           "* simulator breakpoints only, every 250 ps while the converter is active and every",
            "* 35 ps in each sampling window; no circuit sees it",
            "VWINDOW WINDOW 0 " + pwl(breakpoint_points(powerup)),
            "RWINDOW WINDOW 0 1k",
@@ -276,9 +276,9 @@ def powerup_deck(powerup, root):
             "",
             ".control",
             "set num_threads=1",
-            "* The ramps, the reset and the rest at 0 V run at up to a 2 ns step; VWINDOW holds",
-            "* the step to 100 ps from each RST_N release on and under 20 ps in the sampling windows.",
-            f"tran 50p {ns(powerup.stop_time)} 0 2n",
+            "* The ramps, the resets and the waits run at up to a 5 ns step. VWINDOW holds the step",
+            "* to 100 ps while the converter is active and under 20 ps in the sampling windows.",
+            f"tran 50p {ns(powerup.stop_time)} 0 5n",
             "",
             "* worst junction forward bias of each body group, one vector a group"]
     out += junctions.control_lines(groups)
