@@ -238,8 +238,13 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
      - Power-up at slow. The comparator pair's well sits behind 95 kohm and 5.7 pF, and after
        a VDD ramp the tail junction is forward biased by 0.68 V for microseconds.
      - serious
-     - Not built yet: a low-impedance well tie at power-up and a power-up bench.
-     - ``powerup_bench`` on ``signoff/pending``
+     - A PMOS from VDD to the well, gated by RST_N, holds the well on VDD while RST_N is
+       low, and the datasheet asks for RST_N low from the start of the ramp until 0.2 us
+       after it. The filter resistor grew from 200 to 210 um to keep the supply coupling
+       into the plates at or below what it was.
+     - the powerup bench (10 ns and 1 us ramps from 0 V): ``powerup_codes`` and
+       ``powerup_junctions``; the junction row is missed by junctions outside the well
+       (``powerup_junctions`` on ``signoff/pending``)
    * - E3
      - The PFD's 120 pF MIM supply filter takes 57,600 um2, more than the drawn array, for
        about 0.1 code.
@@ -316,4 +321,10 @@ model on block runs of the same run), and the runs the notes in ``doc/failures``
 - E1: the conversion_error rows read zero at every corner and seed; the 10 ps rerun of the
   fine bench's first four conversions agrees in seven of eight codes and explains the
   eighth. E4: held_agreement reads 0.193 codes at tt, and ``make agree`` 0.337 at slow and
-  0.367 at fast. E5: the datasheet's reference section. E2 and E3 stand on the pending list.
+  0.367 at fast. E5: the datasheet's reference section. E3 stands on the pending list.
+- E2 (``signoff sim`` of the powerup bench on commit 53319d0, not yet in a clean-clone run):
+  every conversion after both ramps reads the settled code at tt, slow and fast, and the
+  comparator well's junctions stay within 182 mV (tt), 224 mV (slow) and 161 mV (fast) of
+  forward bias.
+  The junction row is missed by other junctions of the converter (the failure note on
+  junctions around power-up), so it stands on the pending list.

@@ -80,6 +80,8 @@ Nothing is signed off while the converter is open.
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
 | held_agreement (own row), agree.held_error_codes | 0.5 codes | 0.193 | | | met, model against schematic |
 | model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.102 | 1.203 | missed, model |
+| powerup_codes (own row), powerup.code_errors | 0 | 0 | 0 | 0 | met; `signoff sim` on commit 53319d0, not in the CI run above |
+| powerup_junctions (own row), powerup.forward_mv | 300 mV | 624.9 | 658.0 | 665.6 | missed, on the pending list; `signoff sim` on commit 53319d0 |
 
 The slow fine row is met without margin. On that run's own held plate differences only 39% of
 the code grid's phases pass, and with every code taken at a 10 ps maximum step the row reads
@@ -179,15 +181,19 @@ more, and the CI run named above took 512 CPU-minutes in all.
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |
+| `powerup` | whole converter: VDD and VREF ramp from 0 V through the package in 10 ns, RST_N is released 0.2 us later (`POWERUP_RESET` in `tdc/stimulus.py`) and 0.5 ns is converted twice, then once settled; after a power-down the same with a 1 us ramp; every MOSFET's source and drain junction against its body, from the flattened netlist | code_errors, forward_mv | 12 to 14 min |
 | `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db beside sndr_ideal_db (an ideal quantizer at the same gain), dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
 | `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays: codes, and the plate difference held before the first decision in codes | error_lsb, held_error_codes | 25 min |
 | `logic` | `tdc_ctrl` in Icarus against a reference model of one conversion, with the analog blocks as behavioural delays: 4,000 random conversions a pass with lone edges, second edges near the time-out, RST_N pulses and RANGE changes at random times, and a reset test that fails on any unknown or floating output; once on the RTL and once on the synthesised cells | failures | 15 s |
 | `flow` | the stock OpenROAD flow of `tdc_ctrl` on sky130hd, then OpenSTA on the routed block at its slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns | 3 to 4 min on 2 threads |
 
-The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`) are written by
+The whole-converter decks (`fine`, `coarse`, `ripple`, `speed`, `edges`, `powerup`) are written by
 `tools/gen_benches.py` from `tdc/stimulus.py` and run at a 100 ps maximum step, with a
 breakpoint every 35 ps in each sampling window (from 0.1 ns before every rising input edge to
 5 ns after it), which keeps the step under 20 ps from the first edge to the first decision.
+The powerup deck runs its ramps, resets and waits at up to 5 ns and holds the step to 100 ps
+or less around each conversion with a breakpoint every 250 ps, so it costs about half a
+16-conversion deck.
 `tdc/conversions.py` reads their traces and prints, beside each code, the plate difference
 held before the first decision in codes of the deck's own DAC step. The capacitor array's netlist is written by
 `tools/gen_carray.py` and its layout by `tools/draw_carray.py`. The generated netlists are

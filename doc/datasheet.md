@@ -23,12 +23,35 @@ the time-out is converted as a normal sample, which lies beyond full scale and r
 255 with OVR by its own sign. A short window remains between the PFD's reset and its
 SAMPLED output, not measured here, in which that result can come out with the wrong sign.
 
-RST_N low forces ARM low, holds the top plates in reset and returns the bottom plates to
-VSS. Its release runs the end of a conversion, so the converter is armed about three
-delay-cell periods later (about 8 ns at tt and 10 ns at slow). The PFD and its switch
-drivers run from a local supply filtered by 260 ohm and 120 pF (about 31 ns), which needs
-about 0.2 us to settle after power-up, so RST_N should be held low that long. The power-up
-with this filter has not been simulated; the benches start from the operating point.
+RST_N low forces ARM low, holds the top plates in reset, returns the bottom plates to VSS
+and ties the comparator pair's n-well to VDD, which otherwise follows VDD only through its
+ripple filter (about 100 kohm and 5.7 pF). Its release runs the end of a conversion, so the
+converter is armed about three delay-cell periods later (about 8 ns at tt and 10 ns at
+slow).
+
+## Power-up
+
+VDD may rise from 0 V to its level in 10 ns to 1 us, and VREF must not rise ahead of it.
+RST_N must be held low from the start of the ramp until 0.2 us after VDD has reached its
+level. The PFD and its switch drivers run from a local supply filtered by 260 ohm and 120 pF
+(about 31 ns), and the comparator's well is tied to VDD while RST_N is low, so both have
+settled by then.
+
+The powerup bench ramps VDD and VREF from 0 V through the bench's package (0.5 ohm, 1 nH and
+100 pF on the die) in 10 ns and, after a power-down, in 1 us, releases RST_N 0.2 us after
+each ramp and converts 0.5 ns twice. Every one of those conversions reads the code of the
+same delay once settled, at every corner (schematic with the extracted array, `signoff sim
+signoff/tdc.toml powerup --corner C --samples 0` on commit 53319d0):
+
+| Corner | Settled code | Codes after the 10 ns ramp | Codes after the 1 us ramp | Comparator well, worst forward bias | Any junction, worst forward bias |
+|---|---|---|---|---|---|
+| tt | 182 | 182, 182 | 182, 182 | 182 mV | 625 mV |
+| slow | 170 | 170, 170 | 170, 170 | 224 mV | 658 mV |
+| fast | 198 | 198, 198 | 198, 198 | 161 mV | 666 mV |
+
+The held differences of those conversions agree within 0.05 code at each corner. The
+project's 0.3 V limit on every junction is not met yet, because of junctions outside the
+comparator well (Limits not met, below).
 
 ## Reference input
 
@@ -169,5 +192,8 @@ LVS and extraction in that run.
 
 The model's dense sweep (above 1.5 LSB at tt and slow) and CI's CPU time stand on the pending
 list (`signoff/pending`), each with its reason, beside the open items: the fine row at slow,
-met without margin; the front-end deck's step; the power-up bench; the PFD filter's area; and
-two crossed corners.
+met without margin; the front-end deck's step; the PFD filter's area; and two crossed
+corners. The powerup bench's junction row is missed as well: junctions outside the comparator well
+reach 625, 658 and 666 mV of forward bias at tt, slow and fast against the project's 0.3 V, at the
+charging-switch gate drivers while VDDF lags a 10 ns ramp, and about 0.5 V at some controller
+and PFD nodes during conversions (the failure note on junctions around power-up).
