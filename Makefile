@@ -29,7 +29,7 @@ $(RTL_NETLIST): build/rtl/tdc_ctrl.v tools/netlist.py
 $(CELLS): $(RTL_NETLIST) spice/tdc.spice $(wildcard benches/*.spice) tools/cells.py
 	$(PYTHON) tools/cells.py $@ $(RTL_NETLIST) spice/tdc.spice $(wildcard benches/*.spice)
 
-benches:
+benches: rtl
 	$(PYTHON) tools/gen_benches.py
 	$(PYTHON) tools/gen_carray.py
 
