@@ -1,9 +1,12 @@
-* startup: tdc_dcell delay after VDD ramps from 0 V with the bias at zero current
+* startup: tdc_dcell delay after VDD ramps from 0 V with the shared bias at zero current
 
 .param vdd=1.8 vref=1.2
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/tdc_dbias.spice
 .include spice/tdc_dcell.spice
+
+* The three other cells of the converter sit idle on the same bias line and load it.
 
 * ramp and edge times
 * The IN edge comes 40 ns after each ramp ends. A bias that has not started
@@ -21,7 +24,12 @@ CDIEF vddf 0 100p
 VEDGEF edgef 0 PWL(0 0 {tramp_fast} {vdd} {tedge_fast} {vdd} {tedge_fast+50p} 0)
 RSRCF edgef drvf 50
 XDRVF drvf 0 0 vddf vddf inf sky130_fd_sc_hd__inv_1
-XDUTF inf outf vddf 0 tdc_dcell
+XBIASF vbpf vddf 0 tdc_dbias
+CWVBPF vbpf 0 20f
+XDUTF inf outf vbpf vddf 0 tdc_dcell
+XTOF 0 tof vbpf vddf 0 tdc_dcell periods=3
+XENDF 0 endaf vbpf vddf 0 tdc_dcell
+XENDDF endaf enddf vbpf vddf 0 tdc_dcell periods=2
 CLOADF outf 0 5f
 XLOADF outf 0 0 vddf vddf nextf sky130_fd_sc_hd__inv_1
 
@@ -33,7 +41,12 @@ CDIES vdds 0 100p
 VEDGES edges 0 PWL(0 0 {tramp_slow} {vdd} {tedge_slow} {vdd} {tedge_slow+50p} 0)
 RSRCS edges drvs 50
 XDRVS drvs 0 0 vdds vdds ins sky130_fd_sc_hd__inv_1
-XDUTS ins outs vdds 0 tdc_dcell
+XBIASS vbps vdds 0 tdc_dbias
+CWVBPS vbps 0 20f
+XDUTS ins outs vbps vdds 0 tdc_dcell
+XTOS 0 tos vbps vdds 0 tdc_dcell periods=3
+XENDS 0 endas vbps vdds 0 tdc_dcell
+XENDDS endas endds vbps vdds 0 tdc_dcell periods=2
 CLOADS outs 0 5f
 XLOADS outs 0 0 vdds vdds nexts sky130_fd_sc_hd__inv_1
 

@@ -14,14 +14,17 @@ XDACDRV RP6 RP5 RP4 RP3 RP2 RP1 RP0 RN6 RN5 RN4 RN3 RN2 RN1 RN0
 
 * comparator and decision spacing
 XCOMP TOPP TOPN CLKC OUTP OUTN VALID VDD VSS tdc_comp
-XDCLK VALID DLY VDD VSS tdc_dcell
+XDCLK VALID DLY VBP VDD VSS tdc_dcell
 
 * lone-edge time-out, three periods from PH
-XDTO PH TIMEOUT VDD VSS tdc_dcell periods=3
+XDTO PH TIMEOUT VBP VDD VSS tdc_dcell periods=3
 
 * end phase: plates return, then two periods of top-plate reset
-XDEND1 ENDIN ENDA VDD VSS tdc_dcell
-XDEND2 ENDA ENDD VDD VSS tdc_dcell periods=2
+XDEND1 ENDIN ENDA VBP VDD VSS tdc_dcell
+XDEND2 ENDA ENDD VBP VDD VSS tdc_dcell periods=2
+
+* one bias for the four delay cells
+XDBIAS VBP VDD VSS tdc_dbias
 
 * controller
 XCTRL RST_N RANGE SAMPLED TIMEOUT UP DN VALIDK OUTP DLY ENDAK ENDDK ARMC CLKCC ENDINC RSTTOPC RANGEQC
@@ -75,5 +78,6 @@ CWDLY DLY VSS 5f
 CWENDIN ENDIN VSS 5f
 CWENDA ENDA VSS 5f
 CWENDD ENDD VSS 5f
+CWVBP VBP VSS 20f  $ bias line to the four delay cells, 200 um
 
 .ends tdc

@@ -34,6 +34,7 @@ Icarus and is placed and routed on its own by the kit's stock OpenROAD flow (`ma
 Every controller output that enters an analog block passes a standard-cell buffer, and
 VALID, ENDA and ENDD reach the controller through clock buffers. A number in brackets is a
 delay cell of that many periods.
+The four delay cells are current-starved stages on one beta-multiplier bias, `tdc_dbias`.
 
 ## Results
 
@@ -178,7 +179,8 @@ more, and the CI run named above took 512 CPU-minutes in all.
 | `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range, VREF from `ref_ohm` and `ref_nh` (10 ohm and 1 nH unless set with `--at`) | tau, t_rst, M, fit residual, step at zero and mapped error of each range before quantization, the share of 64 grid phases that pass 1.5 LSB for the measured transfer and for an exact exponential of the same gain, plate residue, switch share | 3 to 3.5 min |
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
-| `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp | delay_ns | 1 min |
+| `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp, with the shared bias and the three other cells on its line | delay_ns | 1 min |
+| `dcell` | the four delay cells on their shared bias, each alone and while the others switch | each delay, coupling_pct (largest shift of a delay while the others switch), idle_uw | 35 s |
 | `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db beside sndr_ideal_db (an ideal quantizer at the same gain), dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
 | `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays: codes, and the plate difference held before the first decision in codes | error_lsb, held_error_codes | 25 min |
 | `logic` | `tdc_ctrl` in Icarus against a reference model of one conversion, with the analog blocks as behavioural delays: 4,000 random conversions a pass with lone edges, second edges near the time-out, RST_N pulses and RANGE changes at random times, and a reset test that fails on any unknown or floating output; once on the RTL and once on the synthesised cells | failures | 15 s |
