@@ -97,12 +97,14 @@ module tdc_ctrl (
     if (!busy) step <= '0;
     else       step <= made[7:0];
 
-  // Each code bit is a latch that follows OUTP until its own decision sets step[k], and
-  // holds from then until busy falls. OUTP leads VALID and stays until the comparator
-  // resets a delay-cell period later, so the latch closes on a settled decision.
+  // Each code bit is a latch that opens with the decision before its own and closes when
+  // its own decision sets step[k]. OUTP leads VALID and stays until the comparator resets a
+  // delay-cell period later, so the latch closes on a settled decision. We keep the later
+  // latches shut, because an open latch passes every OUTP edge on to the result and plate
+  // logic behind it.
   for (genvar k = 1; k <= 8; k++) begin : decision
     always_latch
-      if (!step[k]) code[8-k] = outp;
+      if (!(step[k] | ~made[k-1])) code[8-k] = outp;
   end
 
   // comparator clock and end phase
