@@ -206,6 +206,8 @@ committed, and `make test` checks that they are current.
   options that were tried.
 - `doc/attempts.rst`: the recorded attempts on the rows still missed.
 - `doc/model.rst`: the model's equations, where its parameters come from, and its figures.
+- `doc/power.rst`: power split by block, and the changes to the delay cells' bias and the
+  controller's code latches.
 - `doc/flow.rst`: the controller's stock flow, its event clocks and the flow settings that
   differ from the stock ones.
 - `doc/crossed_corners.rst`: each block's shortest bench at crossings of process, supply,
