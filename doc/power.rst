@@ -14,7 +14,7 @@ Split by block
 The split comes from a copy of the speed bench's flattened run deck with a 0 V source in the
 VDD and VREF pins of every block of ``tdc`` and of every cell of ``tdc_ctrl``. The copy is a
 measurement aid only and is not kept in the project. It reproduces the bench's own figure
-within 0.1 uW.
+within 0.2 uW.
 
 .. list-table::
    :header-rows: 1
