@@ -50,7 +50,9 @@ within 0.2 uW.
      - 298.9
      - 266.9
 
-The bench itself read 298.94 uW before and 267.08 uW after.
+The bench itself read 298.94 uW before and 267.08 uW after. The fine bench at tt, the power
+row proper, read 267.49 uW on commit d65a735 (``signoff sim signoff/tdc.toml fine --corner
+tt --samples 0``), 10.8% under the limit against the aim of 15%.
 
 Delay cells
 -----------
@@ -180,6 +182,22 @@ Figures after both changes
      - tt
      - 128, 127, 219
      - 128, 127, 219
+   * - fine, power_uw
+     - tt
+     - 297.1 (README)
+     - 267.49
+   * - fine, error_lsb
+     - tt
+     - 0.797 (README)
+     - 0.599
+   * - fine, residue_mv
+     - tt
+     - 0.170 (README)
+     - 0.166
+   * - fine, bad_codes
+     - tt
+     - 0
+     - 0
    * - logic, failures
      - none
      - 0
