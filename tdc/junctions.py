@@ -11,6 +11,7 @@ import numpy as np
 
 MOSFET = re.compile(r"sky130_fd_pr__\w*?([np])fet\w*$")
 GROUND = {"0", "gnd"}
+KIT_PREFIX = "sky130_fd_pr__"
 
 
 class NetlistError(Exception):
@@ -85,7 +86,10 @@ def flatten(subckts, instance):
             devices.append((path, found.group(1), drain, source, body))
             return
         if target not in subckts:
-            return
+            # the kit's resistors and capacitors hold no junction of their own
+            if target.startswith(KIT_PREFIX):
+                return
+            raise NetlistError(f"{path}: subcircuit {target} is not defined")
         ports, children = subckts[target]
         if len(ports) != len(nodes):
             raise NetlistError(f"{path}: {target} has {len(ports)} ports, instance gives {len(nodes)}")

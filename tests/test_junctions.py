@@ -51,6 +51,9 @@ def test_wrong_port_count_and_missing_parts_fail():
         junctions.flatten(subckts, ("xtop", ["a", "b", "vsup", "0"], "top"))
     with pytest.raises(junctions.NetlistError, match="not defined"):
         junctions.flatten(subckts, ("xtop", ["a"], "missing"))
+    unknown, _ = junctions.parse([".subckt top a b\nXB a b bias\n.ends\n"])
+    with pytest.raises(junctions.NetlistError, match="bias is not defined"):
+        junctions.flatten(unknown, ("xtop", ["a", "b"], "top"))
     empty, _ = junctions.parse([".subckt r a b\nXR a b b sky130_fd_pr__res_high_po_0p69\n.ends\n"])
     with pytest.raises(junctions.NetlistError, match="no MOSFET"):
         junctions.flatten(empty, ("x1", ["a", "b"], "r"))

@@ -18,7 +18,7 @@ TITLES = {
 
 # the converter's netlist, flattened for the junction check
 NETLISTS = ["spice/tdc.spice", "spice/tdc_pfd.spice", "spice/tdc_rcsw.spice", "spice/tdc_carray.spice",
-            "spice/tdc_dacdrv.spice", "spice/tdc_comp.spice", "spice/tdc_dcell.spice",
+            "spice/tdc_dacdrv.spice", "spice/tdc_comp.spice", "spice/tdc_dcell.spice", "spice/tdc_dbias.spice",
             "build/rtl/tdc_ctrl.spice", "build/rtl/cells.spice"]
 
 TOP_INSTANCE = "XTDC VDDD 0 VREFD START STOP RANGE RST_N DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0"
