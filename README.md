@@ -138,6 +138,8 @@ The project needs these on the machine:
 | `make layout` | draws `tdc_carray` with `tools/draw_carray.py`, signs it off with `signoff run signoff/tdc_carray.toml` (DRC, LVS, extraction and the DAC bench on the extracted array), then runs the `dac` and `speed` benches of the converter on it at slow |
 | `make logic` | the controller's Icarus testbench against its reference model, on the RTL and on the synthesised cells |
 | `make flow` | the stock OpenROAD flow of `rtl/tdc_ctrl.sv` in `build/flow`, then the routed DRC and antenna violations and the worst setup and hold slack over the slow and fast corners with a 5% derate |
+| `make range-timing` | after `make flow`, OpenSTA on the routed controller at the slow and fast corners: the window in which RANGE must be steady at ENDD, and the earliest DONE after ENDD |
+| `make area` | device area of every block from its netlist, the controller's cells at their Liberty area and the drawn array's outline, with the same again allowed for wiring of every block not drawn |
 | `make model RANGE=fine CORNER=tt` | runs the model bench's block decks at CORNER once (kept in `build/model/CORNER/`), then prints the model's SNDR for a sinusoidal delay of 0.9 of full scale in RANGE |
 | `make dnl` | the model's DNL and INL of the fine range over a long ramp at CORNER, written to `doc/model_dnl.csv` and `doc/model_dnl.png` |
 | `make agree CORNER=slow` | the agreement bench at CORNER outside CI (sign-off runs it at tt alone): prints the code and held difference of the model and the transistors at the 16 fine delays, error_lsb and held_error_codes, and leaves its run in `build/agree/CORNER/` |

@@ -195,6 +195,30 @@ commit 2ddd225, before commit 28bcb31 changed the time-out logic, and were not r
 The flow's constraints and the traps met on the way are in `doc/flow.rst`. The routed block
 is not part of the converter's layout.
 
+## Area
+
+The table comes from `make area` on commit a5378c0. The capacitor array is drawn, so its
+area is the outline of its GDS. Every other block is the sum of its devices (gate area of
+each MOSFET, body of each resistor and capacitor, the controller's cells at their Liberty
+area) with the same again allowed for wiring, because those blocks are not laid out yet.
+
+| Block | Instances | Devices (um2) | Area (um2) | Source |
+|---|---|---|---|---|
+| tdc_pfd, with its 120 pF supply filter | 1 | 57,746 | 115,491 | devices and wiring |
+| tdc_rcsw | 1 | 2,521 | 5,042 | devices and wiring |
+| tdc_carray | 1 | 2,600 | 49,629 | drawn |
+| tdc_dacdrv, with 10.9 pF on VREF | 1 | 5,711 | 11,423 | devices and wiring |
+| tdc_comp | 1 | 3,139 | 6,277 | devices and wiring |
+| tdc_dcell | 4 | 52 | 105 | devices and wiring |
+| tdc_dbias | 1 | 151 | 302 | devices and wiring |
+| tdc_ctrl | 1 | 1,150 | 2,300 | devices and wiring |
+| controller buffers | 22 | 96 | 193 | devices and wiring |
+| total | | 73,167 | 190,763 | |
+
+The PFD's supply filter (64 MIM squares of 30 um) is 57,600 um2 of it, more than the drawn
+array. Two cuts that replaced it with 13 and 37 pF of MOS capacitance moved the fine M by
+more than the 0.1 code allowed (the failure note on the shared PFD rail), so it stays for now.
+
 ## Layout
 
 ![capacitor array](carray_layout.png)
