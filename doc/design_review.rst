@@ -249,8 +249,13 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
      - The PFD's 120 pF MIM supply filter takes 57,600 um2, more than the drawn array, for
        about 0.1 code.
      - serious
-     - Not built yet: the switch drivers off VDDF and a filter of 10 to 15 pF.
-     - ``pfd_filter_area`` on ``signoff/pending``
+     - Not built yet. Two cuts moved the switch drivers off VDDF and filtered the PFD with
+       12.8 pF, then with 7.1 pF for each input's buffer and flop and 2.9 pF for the shared
+       gates, all MOS capacitance. The first moved M by 13 codes at slow, the second by 0.9
+       to 3.4 codes at the three corners (the failure note on the shared PFD rail), so
+       neither was kept.
+     - the frontend bench's M and step at zero before and after; ``pfd_filter_area`` on
+       ``signoff/pending``
    * - E4
      - The model rows tested little. Agreement ran at tt only, where the model read one code
        high at 6 of 16 delays, the model SNDR at slow equalled an ideal quantizer's at that
