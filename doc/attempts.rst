@@ -346,6 +346,16 @@ ripple at slow
    which the supply moves. The small bits' drivers were resized, after which every step of
    the same deck lies within 0.033 code of its units.
 
+6. The clean-clone run of commit a5378c0, with the small bits resized, reads spread 1 at slow
+   and at fast again, but now from sample 0 alone: sample 10 reads 170 at a held difference
+   of +42.06 codes, and sample 0 holds +41.72 at slow and +69.98 at fast against +42.06 to
+   +42.30 and +70.16 and above for the rest. The bench's ripple starts at its low level
+   and makes its first rising edge 0.5 ns before sample 0, so the PFD's filtered supply
+   (31 ns) has not yet reached the ripple's mean at that sample, and a 50 mV step on the
+   PFD's supply moves the held difference by 0.37 code once it has settled (attempt 5).
+   Which part of sample 0's offset is this start of the bench and which the PFD's supply
+   sensitivity itself is not separated yet.
+
 CI time
 -------
 
