@@ -349,7 +349,7 @@ ripple at slow
 6. The clean-clone run of commit a5378c0, with the small bits resized, reads spread 1 at slow
    and at fast again, but now from sample 0 alone: sample 10 reads 170 at a held difference
    of +42.06 codes, and sample 0 holds +41.72 at slow and +69.98 at fast against +42.06 to
-   +42.30 and +70.16 and above for the rest. The bench's ripple starts at its low level
+   +42.30 and +70.18 and above for the rest. The bench's ripple starts at its low level
    and makes its first rising edge 0.5 ns before sample 0, so the PFD's filtered supply
    (31 ns) has not yet reached the ripple's mean at that sample, and a 50 mV step on the
    PFD's supply moves the held difference by 0.37 code once it has settled (attempt 5).
