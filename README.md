@@ -38,17 +38,18 @@ The four delay cells are current-starved stages on one beta-multiplier bias, `td
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit fc69fd5 (`signoff run -j 8`
-on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 1 h 15 min 47 s on 8 cores and
-512 CPU-minutes, user plus system, with an empty HOME and nothing else on the machine).
+All figures come from one clean-clone run of `.ci/run` on commit a5378c0 (`signoff run -j 8`
+on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 1 h 31 min 13 s on 8 cores and
+614 CPU-minutes, user plus system, with an empty HOME and nothing else on the machine).
 Transistor figures are schematic (transistors with junction areas, the controller as its
 synthesised cells with junction areas, estimated wire loads between blocks) with the
 capacitor array extracted from its drawn layout. The whole-converter decks resolve every
 sampling window under 20 ps. Model figures come from the Python model on that run's own block
-runs at the same corner. The verdicts were SIGNOFF OPEN for the converter, because the one row
-it missed (model_dense_sweep) stands on the pending list, and SIGNOFF PASS for the drawn array.
-A second clean-clone run, of commit 6a30807 (the same circuits and benches), read every figure
-the same, in 1 h 25 min 47 s and 573 CPU-minutes.
+runs at the same corner. The verdicts were SIGNOFF OPEN for the converter, because the two rows
+it missed (model_dense_sweep and powerup_junctions) stand on the pending list, and SIGNOFF PASS
+for the drawn array. The mismatch seeds draw their samples in the order of the netlist's
+devices, so a seed of this run is not the same sample as the seed of the same number in a run
+before the new devices (the comparator well's switch, the shared delay-cell bias).
 Nothing is signed off while the converter is open.
 
 | Row | Limit | tt | slow | fast | Status |
@@ -56,33 +57,34 @@ Nothing is signed off while the converter is open.
 | function_typ, fine.bad_codes | 0 | 0 | | | met |
 | function, fine.bad_codes | 0 | 0 | 0 | 0 | met |
 | linearity_fine, fine.error_lsb | 1.5 LSB | 0.797 | 1.083 | 1.012 | met; at slow without margin (below) |
-| linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.797 | met |
-| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 0.897 to 0.960 | | | met |
-| conversion_time, speed.conv_ns | 100 ns | 54.00 | 74.03 | 50.77 | met |
+| linearity_coarse, coarse.error_lsb | 1.5 LSB | 0.710 | 1.264 | 0.835 | met |
+| linearity_mismatch, 5 seeds at tt | 1.5 LSB | 0.797 to 1.422 | | | met |
+| conversion_time, speed.conv_ns | 100 ns | 53.94 | 73.98 | 50.48 | met |
 | ripple, ripple.spread_lsb | 1 LSB | | 1 | 1 | met |
-| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.042 to 0.089 | | | met |
-| power, fine.power_uw | 300 uW | 297.1 | | | met |
-| startup, startup.delay_ns | 10 ns | 2.61 | 3.238 | 2.68 | met |
-| model_sndr, model.sndr_db | 44 dB | 45.74 | 44.26 | | met, model |
+| dac_mismatch, 20 seeds at tt | 0.5 LSB | 0.055 to 0.096 | | | met |
+| power, fine.power_uw | 300 uW | 268.8 | | | met, 10.4% under the limit |
+| startup, startup.delay_ns | 10 ns | 2.614 | 3.255 | 2.646 | met |
+| model_sndr, model.sndr_db | 44 dB | 45.74 | 44.28 | | met, model |
 | model_agreement, agree.error_lsb | 1 LSB | 1 | | | met, model against schematic |
 | model_dnl (stretch), model.dnl_lsb | 0.5 LSB | 0.074 | | | met, model |
-| comparator_offset (stretch), sigma of 30 seeds | 3 mV | 1.82 | | | met |
+| comparator_offset (stretch), sigma of 30 seeds | 3 mV | 1.42 | | | met |
 | logic_bench, logic.failures | 0 | 0 | | | met, RTL and synthesised cells in Icarus |
 | logic_routing, flow.violations | 0 | 0 | | | met, stock OpenROAD flow |
-| logic_setup, flow.setup_slack_ns | 0 ns | 0.194 | | | met, worst of the flow's slow and fast corners |
-| logic_hold, flow.hold_slack_ns | 0 ns | 0.250 | | | met, worst of the flow's slow and fast corners |
+| logic_setup, flow.setup_slack_ns | 0 ns | 0.184 | | | met, worst of the flow's slow and fast corners |
+| logic_hold, flow.hold_slack_ns | 0 ns | 0.262 | | | met, worst of the flow's slow and fast corners |
 | edges (own row), edges.bad_codes | 0 | 0 | 0 | 0 | met |
 | reset_repeat (own row), edges.repeat_codes | 0 | 0 | 0 | 0 | met |
-| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.170 | 0.186 | 0.267 | met |
-| plate_residue_coarse (own row) | 0.5 mV | 0.145 | 0.213 | 0.206 | met |
-| plate_residue_ripple (own row) | 0.5 mV | | 0.273 | 0.348 | met |
+| plate_residue (own row), fine.residue_mv | 0.5 mV | 0.164 | 0.214 | 0.412 | met; fast rose from 0.267, cause not separated |
+| plate_residue_coarse (own row) | 0.5 mV | 0.172 | 0.215 | 0.349 | met |
+| plate_residue_ripple (own row) | 0.5 mV | | 0.258 | 0.372 | met |
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | conversion_error (own rows), fine, coarse, ripple, speed, edges and 5 seeds | 0 | 0 | 0 | 0 | met |
-| frontend_residue (own row), frontend.residue_uv | 500 uV | 78.8 | 120.7 | 37.8 | met |
-| held_agreement (own row), agree.held_error_codes | 0.5 codes | 0.193 | | | met, model against schematic |
-| model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.102 | 1.203 | missed, model |
-| powerup_codes (own row), powerup.code_errors | 0 | 0 | 0 | 0 | met; `signoff sim` on commit 53319d0, not in the CI run above |
-| powerup_junctions (own row), powerup.forward_mv | 300 mV | 624.9 | 658.0 | 665.6 | missed, on the pending list; `signoff sim` on commit 53319d0 |
+| frontend_residue (own row), frontend.residue_uv | 500 uV | 79.9 | 121.4 | 39.2 | met |
+| held_agreement (own row), agree.held_error_codes | 0.5 codes | 0.196 | | | met, model against schematic |
+| model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.097 | 1.203 | missed, model |
+| powerup_codes (own row), powerup.code_errors | 0 | 0 | 0 | 0 | met |
+| powerup_junctions (own row), powerup.forward_mv | 300 mV | 622.8 | 658.1 | 661.0 | missed, on the pending list |
+| dac_settling (own rows), fine and coarse .settle_codes | 0.1 codes | 0.066, 0.056 | 0.063, 0.053 | 0.069, 0.059 | met |
 
 The slow fine row is met without margin. On that run's own held plate differences only 39% of
 the code grid's phases pass, and with every code taken at a 10 ps maximum step the row reads
@@ -92,14 +94,20 @@ attempts for margin, a local reference reservoir for the charging switches and a
 met the slow row with room but lost model_sndr at slow and two of the five mismatch seeds at
 tt, and were not kept (`doc/attempts.rst`). The reference's source impedance therefore still
 shapes the charging curve, and the datasheet states the source for which the figures hold.
+The small DAC bits now settle within 0.07 code before the next decision at every corner
+(dac_settling). At slow they had settled only to 55 to 90% before, and that, not the held
+difference, was how the supply ripple moved codes there (`doc/failures/dacdrv-small-bit-settling.rst`).
+The slow fine row still turns on single codes: a `signoff sim` of the fine bench at slow with
+the DAC change alone read 0.945 LSB, because the delay at -63 ps, held at -6.00 codes, read 122
+where this run reads 121.
 
 Outside CI, `make agree` at slow and fast on commit ac5b443 read error_lsb 1 at both and
 held_error_codes 0.337 and 0.367 (model against schematic, details in `doc/model.rst`).
-The model bench reads sndr_db 45.74, 44.26 and 46.82 dB at tt, slow and fast against 46.29,
-44.51 and 47.61 dB for an ideal quantizer at the same gain.
+The model bench reads sndr_db 45.74, 44.28 and 46.83 dB at tt, slow and fast against 46.29,
+44.52 and 47.61 dB for an ideal quantizer at the same gain.
 
 The drawn array (`signoff/tdc_carray.toml`) passed DRC, LVS and extraction in the same run,
-with its step error at most 0.233 LSB over the corners and 0.089 LSB over 20 seeds, and its
+with its step error at most 0.123 LSB over the corners and 0.096 LSB over 20 seeds, and its
 planted layout fault was caught by LVS. The three planted faults of the converter were
 caught: the DAC-driver slip by dac_mismatch, the dropped fine resistor strip by model_sndr
 (20.64 dB at tt) and the decision stored in the wrong bit by the logic bench. The comparator
