@@ -96,7 +96,7 @@ tt, and were not kept (`doc/attempts.rst`). The reference's source impedance the
 shapes the charging curve, and the datasheet states the source for which the figures hold.
 The small DAC bits now settle within 0.07 code before the next decision at every corner
 (dac_settling). At slow they had settled only to 55 to 90% before, and that, not the held
-difference, was how the supply ripple moved codes there (`doc/failures/dacdrv-small-bit-settling.rst`).
+difference, was how the supply ripple moved codes there (the failure note on the small DAC bits).
 The slow fine row still turns on single codes: a `signoff sim` of the fine bench at slow with
 the DAC change alone read 0.945 LSB, because the delay at -63 ps, held at -6.00 codes, read 122
 where this run reads 121.
