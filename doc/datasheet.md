@@ -55,14 +55,14 @@ settled by then.
 The powerup bench ramps VDD and VREF from 0 V through the bench's package (0.5 ohm, 1 nH and
 100 pF on the die) in 10 ns and, after a power-down, in 1 us, releases RST_N 0.2 us after
 each ramp and converts 0.5 ns twice. Every one of those conversions reads the code of the
-same delay once settled, at every corner (schematic with the extracted array, `signoff sim
-signoff/tdc.toml powerup --corner C --samples 0` on commit 53319d0):
+same delay once settled, at every corner (schematic with the extracted array, clean-clone run
+of commit a5378c0):
 
 | Corner | Settled code | Codes after the 10 ns ramp | Codes after the 1 us ramp | Comparator well, worst forward bias | Any junction, worst forward bias |
 |---|---|---|---|---|---|
-| tt | 182 | 182, 182 | 182, 182 | 182 mV | 625 mV |
+| tt | 182 | 182, 182 | 182, 182 | 183 mV | 623 mV |
 | slow | 170 | 170, 170 | 170, 170 | 224 mV | 658 mV |
-| fast | 198 | 198, 198 | 198, 198 | 161 mV | 666 mV |
+| fast | 198 | 198, 198 | 198, 198 | 161 mV | 661 mV |
 
 The held differences of those conversions agree within 0.05 code at each corner. The
 project's 0.3 V limit on every junction is not met yet, because of junctions outside the
@@ -105,7 +105,7 @@ attempts note, margin section).
 
 ## Key parameters
 
-Every figure comes from the clean-clone run of `.ci/run` on commit fc69fd5 (all benches at
+Every figure comes from the clean-clone run of `.ci/run` on commit a5378c0 (all benches at
 the three corners, the whole-converter decks with their sampling windows resolved under
 20 ps). Schematic means transistors with junction areas and estimated wire loads, the
 controller as its synthesised sky130_fd_sc_hd cells with junction areas, and the capacitor
@@ -120,29 +120,30 @@ at 1.20 V from 10 ohm and 1 nH, and typ is tt.
 | Codes from mid-scale at +3.8 ns | coarse | 72.5 (slow) | 93.5 | 118.5 (fast) | codes | coarse bench, schematic |
 | Worst error after map and endpoint fit | fine, 16 delays | 0.797 (tt) | 0.797 | 1.083 (slow) | LSB | fine bench, schematic |
 | Worst error after map and endpoint fit | coarse, 16 delays | 0.710 (tt) | 0.710 | 1.264 (slow) | LSB | coarse bench, schematic |
-| Worst error, 5 mismatch seeds | fine, 16 delays, tt | 0.897 | | 0.960 | LSB | fine bench, schematic |
-| Worst error over a dense sweep | worse range | 1.203 (fast) | 1.866 | 2.102 (slow) | LSB | model bench, model |
-| SNDR, 1.8 ns peak-to-peak sinusoid | fine | 44.26 (slow) | 45.74 | 46.82 (fast) | dB | model bench, model |
-| SNDR of an ideal quantizer at the same gain | fine | 44.51 (slow) | 46.29 | 47.61 (fast) | dB | model bench, model |
-| DNL, long ramp | fine | 0.074 (tt) | 0.074 | 0.090 (slow) | LSB | model bench, model |
-| INL, long ramp | fine | 0.324 (slow) | 0.496 | 0.544 (fast) | LSB | model bench, model |
+| Worst error, 5 mismatch seeds | fine, 16 delays, tt | 0.797 | | 1.422 | LSB | fine bench, schematic |
+| Worst error over a dense sweep | worse range | 1.203 (fast) | 1.866 | 2.097 (slow) | LSB | model bench, model |
+| SNDR, 1.8 ns peak-to-peak sinusoid | fine | 44.28 (slow) | 45.74 | 46.83 (fast) | dB | model bench, model |
+| SNDR of an ideal quantizer at the same gain | fine | 44.52 (slow) | 46.29 | 47.61 (fast) | dB | model bench, model |
+| DNL, long ramp | fine | 0.074 (tt) | 0.074 | 0.091 (slow) | LSB | model bench, model |
+| INL, long ramp | fine | 0.358 (slow) | 0.489 | 0.572 (fast) | LSB | model bench, model |
 | Model against transistors | 16 fine delays, tt | | 1 | | codes | agree bench, model and schematic |
-| Held difference, model against transistors | 16 fine delays, tt | | 0.193 | | codes | agree bench, model and schematic |
-| Conversion time, later edge to ARM | | 50.77 (fast) | 54.00 | 74.03 (slow) | ns | speed bench, schematic |
+| Held difference, model against transistors | 16 fine delays, tt | | 0.196 | | codes | agree bench, model and schematic |
+| Conversion time, later edge to ARM | | 50.48 (fast) | 53.94 | 73.98 (slow) | ns | speed bench, schematic |
 | Code spread, 0.5 ns with 50 mV pp ripple | fine, 16 conversions | 1 (slow) | | 1 (fast) | LSB | ripple bench, schematic |
-| Power from VDD and VREF | 10 MS/s, fine | | 297.1 | | uW | fine bench, schematic |
-| Plate residue 1 ns before a sample | fine | 0.170 (tt) | 0.170 | 0.267 (fast) | mV | fine bench, schematic |
-| Plate residue 1 ns before a sample | coarse | 0.145 (tt) | 0.145 | 0.213 (slow) | mV | coarse bench, schematic |
-| Plate residue with the supply ripple | fine | 0.273 (slow) | | 0.348 (fast) | mV | ripple bench, schematic |
-| Time constant tau | fine | 1.732 (fast) | 2.288 | 2.907 (slow) | ns | frontend bench, schematic |
-| Time constant tau | coarse | 8.151 (fast) | 10.756 | 14.154 (slow) | ns | frontend bench, schematic |
-| Map constant M measured | fine (map uses 272) | 265.6 (slow) | 279.5 | 279.5 (tt) | | frontend bench, schematic |
-| Map constant M measured | coarse (map uses 313) | 310.2 (slow) | 314.5 | 318.2 (fast) | | frontend bench, schematic |
-| Error after map and endpoint fit, before quantization | fine, 16 delays | 0.549 (slow) | 0.587 | 0.587 (tt) | LSB | frontend bench, schematic |
-| DAC worst code-step error | 20 seeds, tt | 0.042 | | 0.089 | LSB | dac bench, extracted array |
-| Comparator offset, sigma | 30 seeds, tt | | 1.82 | | mV | comparator bench, schematic |
+| Power from VDD and VREF | 10 MS/s, fine | | 268.8 | | uW | fine bench, schematic |
+| Plate residue 1 ns before a sample | fine | 0.164 (tt) | 0.164 | 0.412 (fast) | mV | fine bench, schematic |
+| Plate residue 1 ns before a sample | coarse | 0.172 (tt) | 0.172 | 0.349 (fast) | mV | coarse bench, schematic |
+| Plate residue with the supply ripple | fine | 0.258 (slow) | | 0.372 (fast) | mV | ripple bench, schematic |
+| Time constant tau | fine | 1.731 (fast) | 2.287 | 2.907 (slow) | ns | frontend bench, schematic |
+| Time constant tau | coarse | 8.151 (fast) | 10.755 | 14.154 (slow) | ns | frontend bench, schematic |
+| Map constant M measured | fine (map uses 272) | 265.4 (slow) | 279.5 | 279.5 (tt) | | frontend bench, schematic |
+| Map constant M measured | coarse (map uses 313) | 310.0 (slow) | 314.5 | 318.2 (fast) | | frontend bench, schematic |
+| Error after map and endpoint fit, before quantization | fine, 16 delays | 0.549 (slow) | 0.586 | 0.586 (tt) | LSB | frontend bench, schematic |
+| DAC worst code-step error | 20 seeds, tt | 0.055 | | 0.096 | LSB | dac bench, extracted array |
+| DAC step in a conversion against its units | fine and coarse, worst bit | 0.053 (coarse, slow) | 0.066 | 0.069 (fine, fast) | codes | fine and coarse benches, schematic |
+| Comparator offset, sigma | 30 seeds, tt | | 1.42 | | mV | comparator bench, schematic |
 | Comparator input noise, .noise estimate | integration phase | 102.9 (slow) | 129.7 | 160.4 (fast) | uV rms | comparator deck of the model bench, schematic |
-| Delay-cell delay after a VDD ramp | worse of two ramps | 2.61 (tt) | 2.61 | 3.238 (slow) | ns | startup bench, schematic |
+| Delay-cell delay after a VDD ramp | worse of two ramps | 2.614 (tt) | 2.614 | 3.255 (slow) | ns | startup bench, schematic |
 
 The fine row at slow is met without margin: on the run's own held differences 39% of the code
 grid's phases pass, and with every code taken at a 10 ps maximum step it reads 1.504 LSB,
@@ -233,7 +234,8 @@ LVS and extraction in that run.
 The model's dense sweep (above 1.5 LSB at tt and slow) and CI's CPU time stand on the pending
 list (`signoff/pending`), each with its reason, beside the open items: the fine row at slow,
 met without margin; the front-end deck's step; the PFD filter's area; and two crossed
-corners. The powerup bench's junction row is missed as well: junctions outside the comparator well
-reach 625, 658 and 666 mV of forward bias at tt, slow and fast against the project's 0.3 V, at the
+corners. Power at tt is 268.8 uW, 10.4% under its 300 uW row where 15% is aimed for. The
+powerup bench's junction row is missed as well: junctions outside the comparator well
+reach 623, 658 and 661 mV of forward bias at tt, slow and fast against the project's 0.3 V, at the
 charging-switch gate drivers while VDDF lags a 10 ns ramp, and about 0.5 V at some controller
 and PFD nodes during conversions (the failure note on junctions around power-up).
