@@ -237,5 +237,5 @@ met without margin; the front-end deck's step; the PFD filter's area; and two cr
 corners. Power at tt is 268.8 uW, 10.4% under its 300 uW row where 15% is aimed for. The
 powerup bench's junction row is missed as well: junctions outside the comparator well
 reach 623, 658 and 661 mV of forward bias at tt, slow and fast against the project's 0.3 V, at the
-charging-switch gate drivers while VDDF lags a 10 ns ramp, and about 0.5 V at some controller
+charging-switch gate drivers while VDDF lags a 10 ns ramp, and 0.5 to 0.66 V at some controller
 and PFD nodes during conversions (the failure note on junctions around power-up).
