@@ -366,7 +366,9 @@ benches added, 389 CPU-minutes (56 min 46 s), and that of commit 7468ba4 252 CPU
 (43 minutes). The clean-clone run of commit fc69fd5, with the sampling windows and without
 device bypass, took 512 CPU-minutes (1 h 15 min 47 s on 8 cores, ``/usr/bin/time`` of ``.ci/run``
 with an empty HOME, user plus system, nothing else on the machine), and that of commit
-6a30807, with the same benches and figures, 573 CPU-minutes (1 h 25 min 47 s). A 16-conversion
+6a30807, with the same benches and figures, 573 CPU-minutes (1 h 25 min 47 s). The
+clean-clone run of commit a5378c0 added the powerup bench at three corners (12 to 14
+CPU-minutes each) and took 614 CPU-minutes (1 h 31 min 13 s). A 16-conversion
 whole-converter run costs 25 to 31 minutes of CPU with the windows (the agreement bench's
 deck took 1,511 CPU-seconds at slow in ``make agree`` on commit ac5b443, and the fine bench's
 mismatch runs at tt on commit 358109e about 31 CPU-minutes each, six at once), and CI runs 20

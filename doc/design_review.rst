@@ -325,11 +325,10 @@ model on block runs of the same run), and the runs the notes in ``doc/failures``
   The code centres err by at most 0.60 LSB.
 - E1: the conversion_error rows read zero at every corner and seed; the 10 ps rerun of the
   fine bench's first four conversions agrees in seven of eight codes and explains the
-  eighth. E4: held_agreement reads 0.193 codes at tt, and ``make agree`` 0.337 at slow and
+  eighth. E4: held_agreement reads 0.196 codes at tt (clean-clone run of commit a5378c0), and ``make agree`` 0.337 at slow and
   0.367 at fast. E5: the datasheet's reference section. E3 stands on the pending list.
-- E2 (``signoff sim`` of the powerup bench on commit 53319d0, not yet in a clean-clone run):
-  every conversion after both ramps reads the settled code at tt, slow and fast, and the
-  comparator well's junctions stay within 182 mV (tt), 224 mV (slow) and 161 mV (fast) of
-  forward bias.
-  The junction row is missed by other junctions of the converter (the failure note on
+- E2 (the powerup bench in the clean-clone run of commit a5378c0): every conversion after both
+  ramps reads the settled code at tt, slow and fast, and the comparator well's junctions stay
+  within 183 mV (tt), 224 mV (slow) and 161 mV (fast) of forward bias. The junction row is
+  missed by other junctions of the converter, 623, 658 and 661 mV (the failure note on
   junctions around power-up), so it stands on the pending list.
