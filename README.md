@@ -192,7 +192,7 @@ more, and the CI run named above took 512 CPU-minutes in all.
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp, with the shared bias and the three other cells on its line | delay_ns | 1 min |
-| `dcell` | the four delay cells on their shared bias, each alone and while the others switch | each delay, coupling_pct (largest shift of a delay while the others switch), idle_uw | 35 s |
+| `dcell` | the four delay cells on their shared bias, each alone and while the others switch | each delay, coupling_pct (largest shift of a delay while the others switch), idle_uw | 35 s, with `make sim BENCH=dcell`; no row uses it, so CI does not run it |
 | `powerup` | whole converter: VDD and VREF ramp from 0 V through the package in 10 ns, RST_N is released 0.2 us later (`POWERUP_RESET` in `tdc/stimulus.py`) and 0.5 ns is converted twice, then once settled; after a power-down the same with a 1 us ramp; every MOSFET's source and drain junction against its body, from the flattened netlist | code_errors, forward_mv | 12 to 14 min |
 | `model` | the frontend and comparator decks and a supply-coupling deck (`benches/coupling.spice`) on the corner's models, then the model | sndr_db beside sndr_ideal_db (an ideal quantizer at the same gain), dnl_lsb, dense_error_lsb and the parameters used | 3 to 5 min |
 | `agree` | the same block decks and the fine bench at tt, then the model at the fine bench's 16 delays: codes, and the plate difference held before the first decision in codes | error_lsb, held_error_codes | 25 min |
