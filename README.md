@@ -33,7 +33,7 @@ Icarus and is placed and routed on its own by the kit's stock OpenROAD flow (`ma
 ```
 Every controller output that enters an analog block passes a standard-cell buffer, and
 VALID, ENDA and ENDD reach the controller through clock buffers. A number in brackets is a
-delay cell of that many periods.
+delay cell of that many periods. The four delay cells share one bias block, `tdc_dbias`.
 The four delay cells are current-starved stages on one beta-multiplier bias, `tdc_dbias`.
 
 ## Results
