@@ -353,8 +353,12 @@ ripple at slow
    and makes its first rising edge 0.5 ns before sample 0, so the PFD's filtered supply
    (31 ns) has not yet reached the ripple's mean at that sample, and a 50 mV step on the
    PFD's supply moves the held difference by 0.37 code once it has settled (attempt 5).
-   Which part of sample 0's offset is this start of the bench and which the PFD's supply
-   sensitivity itself is not separated yet.
+   A four-conversion copy of the deck at slow with the ripple started one period earlier
+   (plain ngspice, schematic with the array extracted) held +41.94 codes at sample 0 against
+   +41.72 with the bench's start, and +42.13 to +42.27 at the three samples after it, so the
+   start of the ripple explains part of sample 0's offset and the filters' slow settling
+   (31 ns on the PFD, about 0.5 us on the comparator well) is the likely rest. Not separated
+   or mended yet.
 
 CI time
 -------
