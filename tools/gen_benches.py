@@ -21,7 +21,8 @@ NETLISTS = ["spice/tdc.spice", "spice/tdc_pfd.spice", "spice/tdc_rcsw.spice", "s
             "spice/tdc_dacdrv.spice", "spice/tdc_comp.spice", "spice/tdc_dcell.spice", "spice/tdc_dbias.spice",
             "build/rtl/tdc_ctrl.spice", "build/rtl/cells.spice"]
 
-TOP_INSTANCE = "XTDC VDDD 0 VREFD START STOP RANGE RST_N DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0"
+TOP_INSTANCE = ("XTDC VDDD 0 VREFD START STOP RANGE RST_N DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0\n"
+                "+ OVR RNG DONE tdc")
 
 RECORDED = ["done", "dout7", "dout6", "dout5", "dout4", "dout3", "dout2", "dout1", "dout0",
             "ovr", "rng", "start", "stop", "rst_n", "vddd", "xtdc.arm",
@@ -131,16 +132,9 @@ def deck(bench):
             "* simulator breakpoints only, every 35 ps in each sampling window; no circuit sees it",
             "VWINDOW WINDOW 0 " + pwl(window_points(bench)),
             "RWINDOW WINDOW 0 1k",
-            "",
-            TOP_INSTANCE,
-            "+ OVR RNG DONE tdc",
             ""]
-    out += output_loads()
-    out += ["",
-            "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
-            ".options klu",
-            "",
-            ".control",
+    out += converter()
+    out += [".control",
             "set num_threads=1",
             "* A 100 ps maximum step resolves the charge that the reset switches leave on the",
             "* floating plates; at 1 ns the plate residue carried up to 0.9 mV of step error.",
@@ -161,10 +155,16 @@ def deck(bench):
     return "\n".join(out)
 
 
-def output_loads():
-    out = ["* outputs into the digital controller, one gate input each (about 2 fF, as a flip-flop D pin)"]
+def converter():
+    """The converter, its output loads and the solver, as every whole-converter deck has them."""
+    out = TOP_INSTANCE.split("\n")
+    out += ["", "* outputs into the digital controller, one gate input each (about 2 fF, as a flip-flop D pin)"]
     for net in ["DOUT7", "DOUT6", "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "OVR", "RNG", "DONE"]:
         out.append(f"XLOAD_{net} {net} 0 0 VDDD VDDD LOAD_{net} tdc_hd__inv_1")
+    out += ["",
+            "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
+            ".options klu",
+            ""]
     return out
 
 
@@ -218,7 +218,7 @@ def top_instance(text):
 def powerup_deck(powerup, root):
     texts = junction_netlist(root)
     subckts, _ = junctions.parse(texts)
-    instance = top_instance(TOP_INSTANCE + "\n+ OVR RNG DONE tdc\n")
+    instance = top_instance(TOP_INSTANCE)
     groups = junctions.body_groups(junctions.flatten(subckts, instance))
     starts = [(start, stimulus.WIDTH) for start, _ in powerup.edges()]
     stops = [(stop, stimulus.WIDTH) for _, stop in powerup.edges()]
@@ -265,16 +265,9 @@ def powerup_deck(powerup, root):
            "* 35 ps in each sampling window; no circuit sees it",
            "VWINDOW WINDOW 0 " + pwl(breakpoint_points(powerup)),
            "RWINDOW WINDOW 0 1k",
-           "",
-           TOP_INSTANCE,
-           "+ OVR RNG DONE tdc",
            ""]
-    out += output_loads()
-    out += ["",
-            "* KLU is about 1.6 times faster here than the default solver; the deck has no .noise",
-            ".options klu",
-            "",
-            ".control",
+    out += converter()
+    out += [".control",
             "set num_threads=1",
             "* The ramps, the resets and the waits run at up to a 5 ns step. VWINDOW holds the step",
             "* to 100 ps while the converter is active and under 20 ps in the sampling windows.",
