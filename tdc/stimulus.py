@@ -193,13 +193,8 @@ class PowerUp:
 
     def edges(self):
         """(START, STOP) rise times of each period, in absolute time."""
-        out = []
-        for start, _ in self.periods():
-            if self.delay >= 0:
-                out.append((start + OFFSET, start + OFFSET + self.delay))
-            else:
-                out.append((start + OFFSET - self.delay, start + OFFSET))
-        return out
+        case = sample(self.delay)
+        return [(start + case.start[0], start + case.stop[0]) for start, _ in self.periods()]
 
     def windows(self):
         edges = [t for pair in self.edges() for t in pair]
