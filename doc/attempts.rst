@@ -272,6 +272,76 @@ that extra slope seen at +-63 ps. Replacing the comparator by 100 fF of linear c
 each plate leaves the fit's residual unchanged (0.236 LSB both ways), so the comparator's
 input is not its cause. Its cause is not separated yet.
 
+range_ends: the range ends at the supply and temperature crossings
+------------------------------------------------------------------
+
+The row reads the plate difference held at one full scale early and late in both ranges, in
+DAC steps of the plate difference, on the front end alone (the ends bench) at -40 and 125 C
+and 1.62 and 1.98 V at each corner. Above 127 steps the SAR reads 255 or 0 with OVR inside
+the range. Every figure here is from ``signoff sim signoff/tdc.toml BENCH --corner C
+--samples 0`` on the sources of commit 6ebefc7 with the change named, schematic with the
+extracted array.
+
+Before any change the row read 132.76 steps at fast, -40 C and 1.98 V (coarse; fine 131.62)
+and 131.17 at fast, -40 C and 1.62 V (coarse; fine 123.42), so at ff and -40 C the coarse
+range over-ranges from 3.77 ns and the fine range at 1.98 V from 0.95 ns. tt reads at most
+103.96 and slow 81.62 (both at -40 C and 1.98 V). The frontend bench at the same crossings
+gives the cause. Between slow (ss, 1.62 V, -40 C, R and C high) and ff at -40 C and 1.98 V
+the time constant falls from 2.907 to 1.603 ns (fine) and from 14.15 to 7.41 ns (coarse),
+and in the fine range t_rst falls as well, from 553 to 263 ps, most of it with the supply
+(388 ps at ff, -40 C and 1.62 V; 286 ps at ss, -40 C and 1.98 V). The two crossings that
+bound the gain are both at -40 C, where the resistor body is lowest (its temperature
+coefficient is +0.514e-3/K), so taking the temperature out of the gain would not narrow
+them; only the process and the supply do.
+
+The slow corner holds the other end. Its fine range reads 77.3 codes at full scale, and an
+ideal quantizer at that gain gives 44.52 dB against model_sndr's 44 dB (the model reads
+44.28), so the fine gain at slow can fall by about 1.5% at most. The coarse range at slow
+passes its linearity row on its quantization floor (1.264 LSB, 89% of the grid's phases
+pass on the front end's transfer). The fine range therefore needs the ratio between these
+two crossings to shrink by about 4%, and the coarse range needs 5% less gain at ff and
+-40 C.
+
+1. The flops' reset pull-down (XU3N and XD3N, 1 um) three times wider, so that the
+   flop's dynamic node falls sooner in the reset. t_rst rose instead, from 553 to 625 ps at
+   slow and from 263 to 280 ps at ff, -40 C, 1.98 V: the wider gates load RST, which
+   rises through a 2 um PMOS. M fell 2.9% at slow and 1.1% at ff, the wrong way. Not kept.
+2. The reset loop made stronger throughout (the SN NAND at 2 um, the RST NAND's PMOS at
+   4 um, the RSTB inverter's NMOS at 4 um, the flops' reset pull-ups at 5 um and the UP and
+   DN inverters' NMOS at 4 um). The lagging switch's gate pulse fell from 454 to 338 ps at
+   slow and from 225 to 160 ps at ff, -40 C, 1.98 V, and the codes at full scale rose by
+   4.3% and 4.5%, so the ratio did not move. The switches no longer turned fully on: the
+   fitted t_rst at slow rose to 593 ps, the step at zero to 0.55 code (0.27 before), the
+   error after the map to 0.82 LSB (0.55) and to 1.00 LSB at ff, and the pass fraction at
+   ff to 0. Not kept; this repeats the third attempt on the linearity rows above.
+3. Longer resistors, fine 38.7 um (35.7) and coarse 62 um (56.8). The ends bench at fast
+   read at most 126.13 steps (fine) and 125.11 (coarse) at -40 C and 1.98 V, within the row.
+   At slow the fine range fell to 73.4 codes at full scale and the model bench read
+   model_sndr 43.40 dB against 44 (an ideal quantizer 43.57 dB). The coarse part alone
+   (62 um, fine as before) read 125.06 steps at ff, -40 C and 1.98 V, but the coarse bench at
+   slow then read 1.584 LSB against 1.5 (1.906 with the fine part as well): the end delays
+   held -68.11 and +68.17 codes, just past whole codes, and no map constant from 300 to 321
+   brings those codes under 1.8 LSB. The front end's pass fraction at slow fell from 0.89 to
+   0.70. Neither part was kept.
+4. A delay in the reset path that does not scale like the gates, so that it attenuates M
+   more where tau is short: SN through an inverter, 8.6 um of res_high_po_0p35 and a 4 x 1 um
+   NMOS gate to a second inverter, ahead of the SAMPLED latch and the RST NAND. The delay
+   came out at about 330 ps at ff, -40 C, 1.98 V, 430 ps at tt and 615 ps at slow, 1.9
+   times apart where tau is 1.8 times apart, because the inverter threshold and the MOS
+   gate's capacitance follow the transistors: the codes at full scale went to 107.3 at ff
+   and 63.8 at slow, the same ratio as before, and the error after the map rose to 1.1 to
+   2.0 LSB. Not kept. A delay that held its value over process and supply, shorter than
+   this one (about 200 ps), would narrow the ratio as needed; none is built.
+
+Result. Nothing was kept, and the row stays on the pending list at 132.76 steps. At ff and
+-40 C the coarse range reads 0 or 255 with OVR beyond +-3.77 ns at 1.98 V and beyond
++-3.83 ns at 1.62 V, and the fine range beyond +-0.95 ns at 1.98 V; every other crossing
+converts the whole range. The gain spread between slow and ff at -40 C is that of R and C
+over their corners, with the supply's effect on t_rst on top in the fine range, and the
+slow corner's rows sit on their quantization floor, so a lower gain alone cannot meet this
+row without losing them. The row is not reported out of reach: the fourth attempt points to
+a delay in the reset path that holds its value over the corners, which is not built yet.
+
 ripple at slow
 --------------
 

@@ -270,3 +270,12 @@ the plates by 0.72 mV (1.02 mV with the passives low) while the converter waits,
 -40 C with the passives low the fine M falls 10% below the map constant. Both stand on the
 pending list. The residue misses at 1.8 V and 27 C of the first pass are gone at the 100 ps
 step, as that pass expected.
+
+Supply and temperature at each corner's process
+-----------------------------------------------
+
+The tables above never crossed the supply and temperature of one process corner with its
+own passives, so none of them ran ff with R and C low at -40 C. The ends bench does, in CI:
+the ``range_ends`` row runs it at -40 and 125 C and at 1.62 and 1.98 V at tt, slow and fast.
+It found that at ff and -40 C the range ends hold more than the 127 DAC steps that convert
+(the datasheet's range ends, the failure note on over-range at ff and -40 C).

@@ -80,6 +80,7 @@ Nothing is signed off while the converter is open.
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | conversion_error (own rows), fine, coarse, ripple, speed, edges and 5 seeds | 0 | 0 | 0 | 0 | met |
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 79.9 | 121.4 | 39.2 | met |
+| range_ends (own row), ends.fs_steps, -40 and 125 C, 1.62 and 1.98 V | 127 steps | 103.96 | 81.62 | 132.76 | missed at ff and -40 C, on the pending list |
 | held_agreement (own row), agree.held_error_codes | 0.5 codes | 0.196 | | | met, model against schematic |
 | model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.097 | 1.203 | missed, model |
 | powerup_codes (own row), powerup.code_errors | 0 | 0 | 0 | 0 | met |
@@ -100,6 +101,12 @@ difference, was how the supply ripple moved codes there (the failure note on the
 The slow fine row still turns on single codes: a `signoff sim` of the fine bench at slow with
 the DAC change alone read 0.945 LSB, because the delay at -63 ps, held at -6.00 codes, read 122
 where this run reads 121.
+
+At ff and -40 C the converter reads 0 or 255 with OVR inside its ranges: beyond ±3.77 ns
+(coarse) and ±0.95 ns (fine) at 1.98 V, and beyond ±3.83 ns (coarse) at 1.62 V (range_ends,
+the front end alone; the datasheet's range ends). The gain there is 1.7 times the slow
+corner's, whose rows leave no room for less, and the four attempts so far did not narrow
+that spread (`doc/attempts.rst`), so the row is on the pending list.
 
 Outside CI, `make agree` at slow and fast on commit ac5b443 read error_lsb 1 at both and
 held_error_codes 0.337 and 0.367 (model against schematic, details in `doc/model.rst`).
@@ -189,6 +196,7 @@ more, and the CI run named above took 512 CPU-minutes in all.
 | `ripple` | 0.5 ns fixed, 50 mV pp 23 MHz square on VDD, first ripple edge on the first START | spread_lsb, residue_mv | 20 min |
 | `edges` | ringing STOP, lone START, lone STOP, ±30 ns, RST_N in a sample, the first delay again after a RST_N pulse | bad_codes, repeat_codes | 11 min |
 | `frontend` | PFD, switches, resistors, array, drivers and the comparator as load: 16 delays a range, VREF from `ref_ohm` and `ref_nh` (10 ohm and 1 nH unless set with `--at`) | tau, t_rst, M, fit residual, step at zero and mapped error of each range before quantization, the share of 64 grid phases that pass 1.5 LSB for the measured transfer and for an exact exponential of the same gain, plate residue, switch share | 3 to 3.5 min |
+| `ends` | the same front end at one full scale early and late and at half of it, both ranges, at -40 and 125 C and 1.62 and 1.98 V of each corner | the plate difference held at each end in DAC steps and the code it reads, tau of each side, the delay from which a side reads over-range, fs_steps | 25 s a crossing |
 | `dac` | array and drivers, each bit's step on both sides | step_error_lsb | 20 s |
 | `comparator` | offset and kickback from floating 2.7 pF plates at common modes 0.1 to 0.6 V, decision time, .noise estimate of the integration phase | offset_mv, kickback_mv | 20 s |
 | `startup` | delay cell after VDD ramps from 0 V, fast and slow ramp, with the shared bias and the three other cells on its line | delay_ns | 1 min |
@@ -206,6 +214,7 @@ breakpoint every 35 ps in each sampling window (from 0.1 ns before every rising 
 The powerup deck runs its ramps, resets and waits at up to 5 ns and holds the step to 100 ps
 or less around each conversion with a breakpoint every 250 ps, so it costs about half a
 16-conversion deck.
+`tools/gen_benches.py` also writes the `ends` deck from the `frontend` deck, changing only its delays and measures.
 `tdc/conversions.py` reads their traces and prints, beside each code, the plate difference
 held before the first decision in codes of the deck's own DAC step. The capacitor array's netlist is written by
 `tools/gen_carray.py` and its layout by `tools/draw_carray.py`. The generated netlists are

@@ -8,6 +8,12 @@ applied downstream, removes the bend of the charging curve, so the converter nee
 reference: spread in R or C only changes its gain. RANGE selects ±1 ns (7.8125 ps LSB) or
 ±4 ns (31.25 ps LSB).
 
+**Not the whole range at ff and -40 C.** With fast transistors at -40 C the converter reads
+255 or 0 with OVR inside its ranges: in the coarse range beyond ±3.77 ns at 1.98 V and beyond
+±3.83 ns at 1.62 V, and in the fine range beyond ±0.95 ns at 1.98 V. Every other crossing of
+1.62 to 1.98 V and -40 to 125 C with typical, slow and fast transistors converts both whole
+ranges (Range ends, below).
+
 ## Operation
 
 The earlier edge connects its plate to VREF and the later edge the other one, and the PFD
@@ -67,6 +73,35 @@ of commit a5378c0):
 The held differences of those conversions agree within 0.05 code at each corner. The
 project's 0.3 V limit on every junction is not met yet, because of junctions outside the
 comparator well (Limits not met, below).
+
+## Range ends
+
+The ends bench runs the front end alone (PFD, switches and resistors, the extracted array,
+the DAC drivers and the comparator as load) at one full scale early and late and at half
+of it, in both ranges, at -40 and 125 C and at 1.62 and 1.98 V with each corner's process
+and passives, and reads the plate difference held there in DAC steps of the plate
+difference. A difference of h steps reads code floor(128 + h), so above 127 steps the SAR
+reads 255 or 0 with OVR. Where the curve through the two samples of a side passes 127 steps,
+the table gives the delay from which it does. Schematic with the extracted array, `signoff
+sim signoff/tdc.toml ends --corner C --samples 0` on commit 6ebefc7 with the ends bench
+added (the same circuits as the release); the larger side of each range.
+
+| Process, R and C | Temperature | VDD | Fine, steps at ±1 ns | Fine codes | Coarse, steps at ±4 ns | Coarse codes | Over-range from |
+|---|---|---|---|---|---|---|---|
+| ff, low | -40 C | 1.98 V | 131.62 | 0, 255 | 132.76 | 0, 255 | ±0.95 ns fine, ±3.77 ns coarse |
+| ff, low | -40 C | 1.62 V | 123.42 | 4, 251 | 131.17 | 0, 255 | ±3.83 ns coarse |
+| ff, low | 125 C | 1.98 V | 122.38 | 5, 250 | 123.48 | 4, 251 | none |
+| ff, low | 125 C | 1.62 V | 116.04 | 12, 244 | 122.21 | 5, 250 | none |
+| tt, typical | -40 C | 1.98 V | 103.96 | 24, 231 | 100.68 | 27, 228 | none |
+| ss, high | -40 C | 1.98 V | 81.62 | 46, 209 | 77.17 | 50, 205 | none |
+| ss, high | -40 C | 1.62 V | 77.36 | 50, 205 | 76.36 | 51, 204 | none |
+| ss, high | 125 C | 1.62 V | 72.22 | 55, 200 | 70.63 | 57, 198 | none |
+
+The worst crossing is ff, -40 C and 1.98 V, where both ranges end in 0 and 255. The gain
+there is 1.70 (fine) and 1.74 (coarse) times that of the slow corner, and the slow corner's
+rows leave no room for a lower gain, so this is not mended (the failure note on over-range
+at ff and -40 C, and the attempts note). A system that must measure delays beyond these
+limits at that crossing reads them as over-range, with the sign that OVR's code gives.
 
 ## Reference input
 
@@ -231,8 +266,9 @@ LVS and extraction in that run.
 
 ## Limits not met
 
-The model's dense sweep (above 1.5 LSB at tt and slow) and CI's CPU time stand on the pending
-list (`signoff/pending`), each with its reason, beside the open items: the fine row at slow,
+The range ends at ff and -40 C (above), the model's dense sweep (above 1.5 LSB at tt and
+slow) and CI's CPU time stand on the pending list (`signoff/pending`), each with its reason,
+beside the open items: the fine row at slow,
 met without margin; the front-end deck's step; the PFD filter's area; and two crossed
 corners. Power at tt is 268.8 uW, 10.4% under its 300 uW row where 15% is aimed for. The
 powerup bench's junction row is missed as well: junctions outside the comparator well
