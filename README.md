@@ -38,15 +38,17 @@ The four delay cells are current-starved stages on one beta-multiplier bias, `td
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit a5378c0 (`signoff run -j 8`
-on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 1 h 31 min 13 s on 8 cores and
-614 CPU-minutes, user plus system, with an empty HOME and nothing else on the machine).
+All figures come from one clean-clone run of `.ci/run` on commit 441bbfe (`signoff run -j 8`
+on `signoff/tdc.toml` and `signoff/tdc_carray.toml`, 1 h 15 min 4 s on 8 cores and
+541 CPU-minutes, user plus system, with an empty HOME and nothing else on the machine).
+Its circuits are those of commit a5378c0, whose clean-clone run read every figure below the
+same (1 h 31 min 13 s and 614 CPU-minutes then); the range_ends row is new.
 Transistor figures are schematic (transistors with junction areas, the controller as its
 synthesised cells with junction areas, estimated wire loads between blocks) with the
 capacitor array extracted from its drawn layout. The whole-converter decks resolve every
 sampling window under 20 ps. Model figures come from the Python model on that run's own block
-runs at the same corner. The verdicts were SIGNOFF OPEN for the converter, because the two rows
-it missed (model_dense_sweep and powerup_junctions) stand on the pending list, and SIGNOFF PASS
+runs at the same corner. The verdicts were SIGNOFF OPEN for the converter, because the three rows
+it missed (range_ends, model_dense_sweep and powerup_junctions) stand on the pending list, and SIGNOFF PASS
 for the drawn array. The mismatch seeds draw their samples in the order of the netlist's
 devices, so a seed of this run is not the same sample as the seed of the same number in a run
 before the new devices (the comparator well's switch, the shared delay-cell bias).
@@ -187,7 +189,7 @@ Times are the CPU time of one run with one thread, read off the simulator while 
 shared the 8-core machine, on earlier revisions without the sampling windows. With the windows
 the agreement bench's whole-converter deck took 1,511 and 1,499 CPU-seconds at slow and fast
 (`make agree` on commit ac5b443), so a whole-converter run now takes about 25 CPU-minutes or
-more, and the CI run named above took 512 CPU-minutes in all.
+more, and the CI run named above took 541 CPU-minutes in all.
 
 | Bench | What it shows | Figures | Time |
 |---|---|---|---|

@@ -10,9 +10,9 @@ reference: spread in R or C only changes its gain. RANGE selects ±1 ns (7.8125 
 
 **Not the whole range at ff and -40 C.** With fast transistors at -40 C the converter reads
 255 or 0 with OVR inside its ranges: in the coarse range beyond ±3.77 ns at 1.98 V and beyond
-±3.83 ns at 1.62 V, and in the fine range beyond ±0.95 ns at 1.98 V. Every other crossing of
-1.62 to 1.98 V and -40 to 125 C with typical, slow and fast transistors converts both whole
-ranges (Range ends, below).
+±3.83 ns at 1.62 V, and in the fine range beyond ±0.95 ns at 1.98 V. At the other ends of
+supply (1.62 and 1.98 V) and temperature (-40 and 125 C) with typical, slow and fast
+transistors both ranges convert whole (Range ends, below).
 
 ## Operation
 
@@ -82,9 +82,8 @@ of it, in both ranges, at -40 and 125 C and at 1.62 and 1.98 V with each corner'
 and passives, and reads the plate difference held there in DAC steps of the plate
 difference. A difference of h steps reads code floor(128 + h), so above 127 steps the SAR
 reads 255 or 0 with OVR. Where the curve through the two samples of a side passes 127 steps,
-the table gives the delay from which it does. Schematic with the extracted array, `signoff
-sim signoff/tdc.toml ends --corner C --samples 0` on commit 6ebefc7 with the ends bench
-added (the same circuits as the release); the larger side of each range.
+the table gives the delay from which it does. Schematic with the extracted array, the
+clean-clone run of commit 441bbfe; the larger side of each range.
 
 | Process, R and C | Temperature | VDD | Fine, steps at ±1 ns | Fine codes | Coarse, steps at ±4 ns | Coarse codes | Over-range from |
 |---|---|---|---|---|---|---|---|
