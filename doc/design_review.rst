@@ -294,8 +294,8 @@ per-block supply meters and cut-down decks at three time steps. Six findings cam
      - ``linearity_fine`` at slow at the accurate step; the pass fractions in the attempts
        note
    * - E7
-     - ff, -40 C, 1.98 V: +-full scale held 131.6 (fine) and 132.8 (coarse) DAC steps, so
-       in-range delays read 0 or 255 with OVR.
+     - ff, -40 C, 1.98 V: +-full scale held 131.6 (fine) and 132.8 (coarse) DAC steps (ends
+       bench, schematic), so in-range delays read 0 or 255 with OVR.
      - serious
      - Not mended; the datasheet states the limits (``range_ends`` pending).
      - ``range_ends``

@@ -14,14 +14,12 @@ import math
 import os
 import sys
 
-from tdc.frontend import FrontendError, lsb_volts
+from tdc.frontend import FULL_SCALE, RANGES, FrontendError, lsb_volts
 
 SAMPLES_FILE = "ends_samples.txt"
-RANGES = ("fine", "coarse")
 SIDES = {-1: "low", 1: "high"}
 SHARES = (1.0, 0.5)
 ALLOWED = {side * share for side in SIDES for share in SHARES}
-FULL_SCALE = {"fine": 1e-9, "coarse": 4e-9}
 FIELDS = ("range", "share", "delay", "hold_p", "hold_n", "step_p", "step_n")
 LAST_STEP = 127
 

@@ -334,8 +334,7 @@ def ends_deck(root):
     """benches/ends.spice from benches/frontend.spice."""
     with open(os.path.join(root, "benches", "frontend.spice")) as handle:
         frontend = handle.read()
-    title, rest = frontend.split("\n", 1)
-    circuit = rest.split(".control", 1)[0]
+    circuit = frontend.split("\n", 1)[1].split(".control", 1)[0]
     for old, new in (ENDS_DELAYS, ENDS_TIMES):
         if circuit.count(old) != 1:
             raise SystemExit(f"benches/frontend.spice no longer holds, once: {old.splitlines()[0]}")

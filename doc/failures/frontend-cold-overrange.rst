@@ -17,9 +17,11 @@ ends bench now does, at every corner (``range_ends``).
 Not mended. Between slow and ff at -40 C and 1.98 V the gain spreads 1.70 to 1 (fine) and
 1.74 to 1 (coarse), the spread of R and C over their corners with the supply's effect on
 the fine t_rst on top. The slow corner's rows sit on their quantization floor: its fine
-model SNDR (44.28 dB against 44, an ideal quantizer 44.52) leaves room for about 1.5% less
+model SNDR (44.28 dB against 44, an ideal quantizer 44.52; model, clean-clone run of commit
+441bbfe) leaves room for about 1.5% less
 gain where 4% would be needed, and a coarse resistor long enough for the row (62 um) lost
-the coarse linearity row at slow (1.584 LSB). The changes to the PFD's reset loop tried so
+the coarse linearity row at slow (1.584 LSB, schematic, signoff sim of the coarse bench with
+that change). The changes to the PFD's reset loop tried so
 far moved the gain at slow and at ff together (the attempts note, range_ends). The
 converter therefore reads over-range beyond +-0.95 ns (fine, 1.98 V) and +-3.77 ns (coarse)
 at ff and -40 C, as the datasheet says, and the row stands on the pending list.
