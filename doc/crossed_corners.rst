@@ -277,5 +277,7 @@ Supply and temperature at each corner's process
 The tables above never crossed the supply and temperature of one process corner with its
 own passives, so none of them ran ff with R and C low at -40 C. The ends bench does, in CI:
 the ``range_ends`` row runs it at -40 and 125 C and at 1.62 and 1.98 V at tt, slow and fast.
-It found that at ff and -40 C the range ends hold more than the 127 DAC steps that convert
-(the datasheet's range ends, the failure note on over-range at ff and -40 C).
+It found that at ff and -40 C the range ends hold more than the 127 DAC steps that convert,
+and the same bench run outside CI found the coarse range's ends over-range with fast
+transistors up to 60 C (the datasheet's range ends, the failure note on over-range inside
+the range with fast transistors).

@@ -1,5 +1,5 @@
-Over-range inside the range at ff and -40 C
-===========================================
+Over-range inside the range with fast transistors
+=================================================
 
 The gain was set at the three signed-off corners, where +-full scale at fast (ff, 1.98 V,
 125 C, R and C low) held 122 steps of the DAC from mid-scale in the fine range and 123 in
@@ -9,7 +9,10 @@ the ends bench read 131.6 steps (fine) and 132.8 (coarse) at ff, -40 C and 1.98 
 (coarse) at 1.62 V (``signoff sim signoff/tdc.toml ends --corner fast --samples 0``,
 schematic with the extracted array). Through the half-scale samples the charging curve
 passes 127 steps at 0.95 ns (fine) and 3.77 ns (coarse), from where the converter reads
-255 or 0 with OVR.
+255 or 0 with OVR. The gain falls as the temperature rises, and the same bench with fast
+transistors at 27 C (run outside CI on commit 50ff5e0, ``--at temp=27 --at vdd=V``) still
+read 129.5 coarse steps at 1.98 V, 128.9 at 1.8 V and 128.1 at 1.62 V, and 128.5 fine steps
+at 1.98 V; at 60 C 127.7 and 127.1 coarse steps at 1.98 and 1.8 V; at 90 C at most 125.8.
 
 No bench crossed the supply and temperature of one corner's process, so none saw it. The
 ends bench now does, at every corner (``range_ends``).
@@ -23,5 +26,6 @@ gain where 4% would be needed, and a coarse resistor long enough for the row (62
 the coarse linearity row at slow (1.584 LSB, schematic, signoff sim of the coarse bench with
 that change). The changes to the PFD's reset loop tried so
 far moved the gain at slow and at ff together (the attempts note, range_ends). The
-converter therefore reads over-range beyond +-0.95 ns (fine, 1.98 V) and +-3.77 ns (coarse)
-at ff and -40 C, as the datasheet says, and the row stands on the pending list.
+converter therefore reads over-range inside its ranges with fast transistors at 60 C and
+below, at -40 C beyond +-0.95 ns (fine, 1.98 V) and +-3.77 ns (coarse), as the datasheet
+says, and the row stands on the pending list.

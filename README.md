@@ -82,7 +82,7 @@ Nothing is signed off while the converter is open.
 | dout_decisions (own rows), fine, coarse and 5 seeds | 0 | 0 | 0 | 0 | met |
 | conversion_error (own rows), fine, coarse, ripple, speed, edges and 5 seeds | 0 | 0 | 0 | 0 | met |
 | frontend_residue (own row), frontend.residue_uv | 500 uV | 79.9 | 121.4 | 39.2 | met |
-| range_ends (own row), ends.fs_steps, -40 and 125 C, 1.62 and 1.98 V | 127 steps | 103.96 | 81.62 | 132.76 | missed at ff and -40 C, on the pending list |
+| range_ends (own row), ends.fs_steps, -40 and 125 C, 1.62 and 1.98 V | 127 steps | 103.96 | 81.62 | 132.76 | missed with fast transistors at 60 C and below, on the pending list |
 | held_agreement (own row), agree.held_error_codes | 0.5 codes | 0.196 | | | met, model against schematic |
 | model_dense_sweep (own row), model.dense_error_lsb | 1.5 LSB | 1.866 | 2.097 | 1.203 | missed, model |
 | powerup_codes (own row), powerup.code_errors | 0 | 0 | 0 | 0 | met |
@@ -104,11 +104,15 @@ The slow fine row still turns on single codes: a `signoff sim` of the fine bench
 the DAC change alone read 0.945 LSB, because the delay at -63 ps, held at -6.00 codes, read 122
 where this run reads 121.
 
-At ff and -40 C the converter reads 0 or 255 with OVR inside its ranges: beyond ±3.77 ns
-(coarse) and ±0.95 ns (fine) at 1.98 V, and beyond ±3.83 ns (coarse) at 1.62 V (range_ends,
-the front end alone; the datasheet's range ends). The gain there is 1.7 times the slow
-corner's, whose rows leave no room for less, and the four attempts so far did not narrow
-that spread (`doc/attempts.rst`), so the row is on the pending list.
+With fast transistors at 60 C and below the converter reads 0 or 255 with OVR inside its
+ranges: at -40 C beyond ±3.77 ns (coarse) and ±0.95 ns (fine) at 1.98 V, and beyond ±3.83 ns
+(coarse) at 1.62 V; at 27 C the coarse range still fails, beyond ±3.90 to ±3.96 ns from 1.98
+to 1.62 V, and the fine range beyond ±0.98 ns at 1.98 V; at 60 C the coarse range beyond
+±3.97 ns at 1.98 V (range_ends, the front end alone at -40 and 125 C; the 27 and 60 C
+figures from the same bench run outside CI on commit 50ff5e0; the datasheet's range ends).
+The gain at ff and -40 C is 1.7 times the slow corner's, whose rows leave no room for less,
+and the four attempts so far did not narrow that spread (the attempts note, range_ends), so the
+row is on the pending list.
 
 Outside CI, `make agree` at slow and fast on commit ac5b443 read error_lsb 1 at both and
 held_error_codes 0.337 and 0.367 (model against schematic, details in `doc/model.rst`).

@@ -8,11 +8,15 @@ applied downstream, removes the bend of the charging curve, so the converter nee
 reference: spread in R or C only changes its gain. RANGE selects ±1 ns (7.8125 ps LSB) or
 ±4 ns (31.25 ps LSB).
 
-**Not the whole range at ff and -40 C.** With fast transistors at -40 C the converter reads
-255 or 0 with OVR inside its ranges: in the coarse range beyond ±3.77 ns at 1.98 V and beyond
-±3.83 ns at 1.62 V, and in the fine range beyond ±0.95 ns at 1.98 V. At the other ends of
-supply (1.62 and 1.98 V) and temperature (-40 and 125 C) with typical, slow and fast
-transistors both ranges convert whole (Range ends, below).
+**Not the whole range with fast transistors at 60 C and below.** With fast transistors the
+converter reads 255 or 0 with OVR inside its ranges. At -40 C it does so in the coarse range
+beyond ±3.77 ns at 1.98 V and beyond ±3.83 ns at 1.62 V, and in the fine range beyond
+±0.95 ns at 1.98 V. At 27 C the coarse range still reads as over-range beyond ±3.90 ns at
+1.98 V, ±3.92 ns at 1.8 V and ±3.96 ns at 1.62 V, and the fine range beyond ±0.98 ns at
+1.98 V. At 60 C the coarse range does beyond ±3.97 ns at 1.98 V, and at +4.00 ns itself at
+1.8 V. At 90 and 125 C with fast transistors, and with typical and slow transistors at the
+ends of supply (1.62 and 1.98 V) and temperature (-40 and 125 C), both ranges convert whole
+(Range ends, below).
 
 ## Operation
 
@@ -83,12 +87,22 @@ and passives, and reads the plate difference held there in DAC steps of the plat
 difference. A difference of h steps reads code floor(128 + h), so above 127 steps the SAR
 reads 255 or 0 with OVR. Where the curve through the two samples of a side passes 127 steps,
 the table gives the delay from which it does. Schematic with the extracted array, the
-clean-clone run of commit 441bbfe; the larger side of each range.
+clean-clone run of commit 441bbfe for -40 and 125 C, where the row runs; the rows at 27, 60
+and 90 C are the same bench run outside CI on commit 50ff5e0 (`signoff sim signoff/tdc.toml
+ends --corner fast --at temp=T --at vdd=V --samples 0`, same circuits). The larger side of
+each range.
 
 | Process, R and C | Temperature | VDD | Fine, steps at ±1 ns | Fine codes | Coarse, steps at ±4 ns | Coarse codes | Over-range from |
 |---|---|---|---|---|---|---|---|
 | ff, low | -40 C | 1.98 V | 131.62 | 0, 255 | 132.76 | 0, 255 | ±0.95 ns fine, ±3.77 ns coarse |
 | ff, low | -40 C | 1.62 V | 123.42 | 4, 251 | 131.17 | 0, 255 | ±3.83 ns coarse |
+| ff, low | 27 C | 1.98 V | 128.51 | 0, 255 | 129.51 | 0, 255 | ±0.98 ns fine, ±3.90 ns coarse |
+| ff, low | 27 C | 1.8 V | 125.64 | 2, 253 | 128.93 | 0, 255 | ±3.92 ns coarse |
+| ff, low | 27 C | 1.62 V | 121.14 | 7, 249 | 128.05 | 0, 255 | ±3.96 ns coarse |
+| ff, low | 60 C | 1.98 V | 126.58 | 1, 254 | 127.67 | 0, 255 | ±3.97 ns coarse |
+| ff, low | 60 C | 1.8 V | 123.81 | 4, 251 | 127.09 | 1, 255 | +4.00 ns coarse |
+| ff, low | 60 C | 1.62 V | 119.54 | 8, 247 | 126.26 | 1, 254 | none |
+| ff, low | 90 C | 1.98 V | 124.75 | 3, 252 | 125.79 | 2, 253 | none |
 | ff, low | 125 C | 1.98 V | 122.38 | 5, 250 | 123.48 | 4, 251 | none |
 | ff, low | 125 C | 1.62 V | 116.04 | 12, 244 | 122.21 | 5, 250 | none |
 | tt, typical | -40 C | 1.98 V | 103.96 | 24, 231 | 100.68 | 27, 228 | none |
@@ -99,8 +113,10 @@ clean-clone run of commit 441bbfe; the larger side of each range.
 The worst crossing is ff, -40 C and 1.98 V, where both ranges end in 0 and 255. The gain
 there is 1.70 (fine) and 1.74 (coarse) times that of the slow corner, and the slow corner's
 rows leave no room for a lower gain, so this is not mended (the failure note on over-range
-at ff and -40 C, and the attempts note). A system that must measure delays beyond these
-limits at that crossing reads them as over-range, with the sign that OVR's code gives.
+with fast transistors, and the attempts note). The gain falls as the temperature rises, and
+with fast transistors the coarse range reads its ends as over-range up to 60 C. A system
+that must measure delays beyond these limits with fast transistors at 60 C and below reads
+them as over-range, with the sign that OVR's code gives.
 
 ## Reference input
 
@@ -265,9 +281,9 @@ LVS and extraction in that run.
 
 ## Limits not met
 
-The range ends at ff and -40 C (above), the model's dense sweep (above 1.5 LSB at tt and
-slow) and CI's CPU time stand on the pending list (`signoff/pending`), each with its reason,
-beside the open items: the fine row at slow,
+The range ends with fast transistors at 60 C and below (above), the model's dense sweep
+(above 1.5 LSB at tt and slow) and CI's CPU time stand on the pending list
+(`signoff/pending`), each with its reason, beside the open items: the fine row at slow,
 met without margin; the front-end deck's step; the PFD filter's area; and two crossed
 corners. Power at tt is 268.8 uW, 10.4% under its 300 uW row where 15% is aimed for. The
 powerup bench's junction row is missed as well: junctions outside the comparator well
