@@ -338,13 +338,13 @@ Result. Nothing was kept, and the row stays on the pending list at 132.76 steps.
 ns at 1.62 V, and the fine range beyond +-0.95 ns at 1.98 V. With fast transistors the range
 ends still read over-range at 27 C (coarse at 1.62, 1.8 and 1.98 V, fine at 1.98 V) and at
 60 C (coarse at 1.8 and 1.98 V), on the same bench run outside CI on commit 50ff5e0 (the
-datasheet's range ends); at 90 and 125 C, and at tt and slow at the four crossings of the
-row, both ranges convert whole. The gain spread between slow and ff at -40 C is that of R
-and C over their corners, with the supply's effect on t_rst on top in the fine range, and
-the slow corner's rows sit on their quantization floor, so a lower gain alone cannot meet
-this row without losing them. The row is not reported out of reach: the fourth attempt
-points to a delay in the reset path that holds its value over the corners, which is not
-built yet.
+datasheet's range ends); at 90 C (run at 1.98 V only) and 125 C, and at tt and slow at the
+four crossings of the row, both ranges convert whole. The gain spread between slow and ff at
+-40 C is that of R and C over their corners, with the supply's effect on t_rst on top in the
+fine range, and the slow corner's rows sit on their quantization floor, so a lower gain
+alone cannot meet this row without losing them. The row is not reported out of reach: the
+fourth attempt points to a delay in the reset path that holds its value over the corners,
+which is not built yet.
 
 ripple at slow
 --------------

@@ -12,7 +12,8 @@ passes 127 steps at 0.95 ns (fine) and 3.77 ns (coarse), from where the converte
 255 or 0 with OVR. The gain falls as the temperature rises, and the same bench with fast
 transistors at 27 C (run outside CI on commit 50ff5e0, ``--at temp=27 --at vdd=V``) still
 read 129.5 coarse steps at 1.98 V, 128.9 at 1.8 V and 128.1 at 1.62 V, and 128.5 fine steps
-at 1.98 V; at 60 C 127.7 and 127.1 coarse steps at 1.98 and 1.8 V; at 90 C at most 125.8.
+at 1.98 V; at 60 C 127.7 and 127.1 coarse steps at 1.98 and 1.8 V; at 90 C and
+1.98 V (the only supply run there) 125.8.
 
 No bench crossed the supply and temperature of one corner's process, so none saw it. The
 ends bench now does, at every corner (``range_ends``).

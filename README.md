@@ -108,7 +108,7 @@ With fast transistors at 60 C and below the converter reads 0 or 255 with OVR in
 ranges: at -40 C beyond ±3.77 ns (coarse) and ±0.95 ns (fine) at 1.98 V, and beyond ±3.83 ns
 (coarse) at 1.62 V; at 27 C the coarse range still fails, beyond ±3.90 to ±3.96 ns from 1.98
 to 1.62 V, and the fine range beyond ±0.98 ns at 1.98 V; at 60 C the coarse range beyond
-±3.97 ns at 1.98 V (range_ends, the front end alone at -40 and 125 C; the 27 and 60 C
+±3.97 ns at 1.98 V and at +4.00 ns at 1.8 V (range_ends, the front end alone at -40 and 125 C; the 27 and 60 C
 figures from the same bench run outside CI on commit 50ff5e0; the datasheet's range ends).
 The gain at ff and -40 C is 1.7 times the slow corner's, whose rows leave no room for less,
 and the four attempts so far did not narrow that spread (the attempts note, range_ends), so the

@@ -10,13 +10,13 @@ reference: spread in R or C only changes its gain. RANGE selects ±1 ns (7.8125 
 
 **Not the whole range with fast transistors at 60 C and below.** With fast transistors the
 converter reads 255 or 0 with OVR inside its ranges. At -40 C it does so in the coarse range
-beyond ±3.77 ns at 1.98 V and beyond ±3.83 ns at 1.62 V, and in the fine range beyond
-±0.95 ns at 1.98 V. At 27 C the coarse range still reads as over-range beyond ±3.90 ns at
-1.98 V, ±3.92 ns at 1.8 V and ±3.96 ns at 1.62 V, and the fine range beyond ±0.98 ns at
-1.98 V. At 60 C the coarse range does beyond ±3.97 ns at 1.98 V, and at +4.00 ns itself at
-1.8 V. At 90 and 125 C with fast transistors, and with typical and slow transistors at the
-ends of supply (1.62 and 1.98 V) and temperature (-40 and 125 C), both ranges convert whole
-(Range ends, below).
+beyond ±3.77 ns at 1.98 V and beyond ±3.83 ns at 1.62 V, and in the fine range beyond ±0.95
+ns at 1.98 V. At 27 C the coarse range still reads as over-range beyond ±3.90 ns at 1.98 V,
+±3.92 ns at 1.8 V and ±3.96 ns at 1.62 V, and the fine range beyond ±0.98 ns at 1.98 V. At 60
+C the coarse range does beyond ±3.97 ns at 1.98 V, and at +4.00 ns itself at 1.8 V. With fast
+transistors at 90 C (run at 1.98 V only) and at 125 C, and with typical and slow transistors
+at the ends of supply (1.62 and 1.98 V) and temperature (-40 and 125 C), both ranges convert
+whole (Range ends, below).
 
 ## Operation
 
